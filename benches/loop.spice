@@ -1,4 +1,4 @@
-* zamreg loop: loop gain at the amplifier's feedback gate, double injection
+* zamreg loop: loop gain at the amplifier's feedback gate and at the pass gate, double injection
 .include ../cells/zamreg.spice
 .include load.spice
 .include controls.spice
@@ -14,38 +14,58 @@ RREF VREFS VREF 1k
 REN VDDL EN 10k
 XHOLD VDDL 0 CAL EQ CKC T4 T3 T2 T1 T0 held_controls
 
-* regulator opened at the amplifier's input
-XREG VIN 0 VDDL VREF VOUT FB FBA EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg_split
-VPROBE FBA FB dc 0 ac 0
-IPROBE 0 FB dc 0 ac 0
+* regulator opened at the amplifier's input and at the pass gate
+* The pass gate is the one node that every loop passes: the outer loop through the divider and the
+* Miller loop through Cm1. The FB break alone leaves the Miller loop closed and hides it.
+XREG VIN 0 VDDL VREF VOUT FB FBA PGC PGP EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg_split
+VPFB FBA FB dc 0 ac 0
+IPFB 0 FB dc 0 ac 0
+VPPG PGP PGC dc 0 ac 0
+IPPG 0 PGC dc 0 ac 0
 XLOAD VOUT 0 load iload={iload} cload={cload}
 
 .control
-save FB FBA VOUT vprobe#branch
+save FB FBA PGC PGP VOUT vpfb#branch vppg#branch
 op
 
-* voltage injection
-alter VPROBE acmag=1
+* FB break: voltage, then current injection
+alter VPFB acmag=1
 ac dec 40 10 1g
 let tv = -v(FB)/v(FBA)
-
-* current injection
-alter VPROBE acmag=0
-alter IPROBE acmag=1
+alter VPFB acmag=0
+alter IPFB acmag=1
 ac dec 40 10 1g
-let forward = -i(VPROBE)
+let forward = -i(VPFB)
 let ti = (1 - forward)/forward
+let t_fb = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+alter IPFB acmag=0
 
-* Middlebrook's combination of the two
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let t_db = db(t)
-let t_deg = 180/pi*cph(t)
-meas ac ugf_hz when t_db=0 fall=1
-meas ac phase_ugf find t_deg when t_db=0 fall=1
-meas ac f180_hz when t_deg=-180 fall=1
-meas ac gain_f180 find t_db when t_deg=-180 fall=1
-meas ac dc_gain_db find t_db at=10
-let pm_deg = phase_ugf + 180
+* pass-gate break: voltage, then current injection
+alter VPPG acmag=1
+ac dec 40 10 1g
+let tv = -v(PGC)/v(PGP)
+alter VPPG acmag=0
+alter IPPG acmag=1
+ac dec 40 10 1g
+let forward = -i(VPPG)
+let ti = (1 - forward)/forward
+let t_pg = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+
+* Middlebrook's combination at each break
+let fb_db = db(ac2.t_fb)
+let fb_deg = 180/pi*cph(ac2.t_fb)
+let pg_db = db(t_pg)
+let pg_deg = 180/pi*cph(t_pg)
+meas ac ugf_fb_hz when fb_db=0 fall=1
+meas ac phase_fb find fb_deg when fb_db=0 fall=1
+meas ac dc_gain_fb_db find fb_db at=10
+meas ac ugf_pg_hz when pg_db=0 fall=LAST
+meas ac phase_pg find pg_deg when pg_db=0 fall=LAST
+meas ac dc_gain_pg_db find pg_db at=10
+let pm_deg = phase_fb + 180
 print pm_deg
+let pm_deg = phase_pg + 180
+print pm_deg
+wrdata loop_bode.txt fb_db fb_deg pg_db pg_deg
 .endc
 .end

@@ -24,5 +24,5 @@ XLOAD VOUT 0 load iload=50u cload=100p
 .meas tran i_rail avg par('-i(VVIN)') from=25u to=30u
 .meas tran i_rail_ua param='1e6*i_rail'
 .meas tran vout_max_v max v(VOUT) from=0 to=30u
-.meas tran pg_low_v min v(xreg.xreg.pg) from=20u to=30u
+.meas tran pg_low_v min v(xreg.pg) from=20u to=30u
 .end

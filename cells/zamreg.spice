@@ -9,10 +9,10 @@
 .include cmp.spice
 .include ls.spice
 
-* The feedback node comes in two halves (divider tap and amplifier input) so that the loop bench
-* can open it with a probe; zamreg joins them.
-.subckt zamreg_split VIN VSS VDDL VREF VOUT FB_DIV FB_EA EN_L CAL_L EQ_L CKC_L T4_L T3_L T2_L T1_L
-+ T0_L AOK_L CMP_L
+* The feedback node (divider tap and amplifier input) and the pass gate (core output and pass device)
+* each come in two halves, so that the loop bench can open the loop at either; zamreg joins them.
+.subckt zamreg_split VIN VSS VDDL VREF VOUT FB_DIV FB_EA PG_CORE PG_PASS EN_L CAL_L EQ_L CKC_L T4_L
++ T3_L T2_L T1_L T0_L AOK_L CMP_L
 
 * bias
 XBIAS VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF bias
@@ -29,8 +29,8 @@ XLT1 VIN VSS VDDL FORCE_OFF T1_L T1_HV TB1_HV ls
 XLT0 VIN VSS VDDL FORCE_OFF T0_L T0_HV TB0_HV ls
 
 * regulator
-XCORE VIN VSS VREF FB_EA VOUT PG N1 N1D CAL_HV CALB_HV EQ_HV EQB_HV IB_EA IB_SS IB_DFC core
-XPASS VIN VSS VOUT PG FB_DIV EN_HV CAL_HV pass
+XCORE VIN VSS VREF FB_EA VOUT PG_CORE N1 N1D CAL_HV CALB_HV EQ_HV EQB_HV IB_EA IB_SS IB_DFC core
+XPASS VIN VSS VOUT PG_PASS FB_DIV EN_HV CAL_HV pass
 
 * trim
 XDAC VIN VSS IB_DAC CAL_HV CALB_HV T4_HV T3_HV T2_HV T1_HV T0_HV TB4_HV TB3_HV TB2_HV TB1_HV TB0_HV
@@ -39,6 +39,6 @@ XCMP VIN VSS VDDL CK_HV CKB_HV N1 N1D CMP_L cmp
 .ends zamreg_split
 
 .subckt zamreg VIN VSS VDDL VREF VOUT EN_L CAL_L EQ_L CKC_L T4_L T3_L T2_L T1_L T0_L AOK_L CMP_L
-XREG VIN VSS VDDL VREF VOUT FB FB EN_L CAL_L EQ_L CKC_L T4_L T3_L T2_L T1_L T0_L AOK_L CMP_L
-+ zamreg_split
+XREG VIN VSS VDDL VREF VOUT FB FB PG PG EN_L CAL_L EQ_L CKC_L T4_L T3_L T2_L T1_L T0_L AOK_L
++ CMP_L zamreg_split
 .ends zamreg
