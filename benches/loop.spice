@@ -62,10 +62,19 @@ meas ac dc_gain_fb_db find fb_db at=10
 meas ac ugf_pg_hz when pg_db=0 fall=LAST
 meas ac phase_pg find pg_deg when pg_db=0 fall=LAST
 meas ac dc_gain_pg_db find pg_db at=10
-let pm_deg = phase_fb + 180
+
+* Phases are taken into (-270, 90] deg before they are read: a pole-zero doublet near 100 kHz at
+* light load turns the pass-gate phase up through 0 deg, and cph carries it on past 180.
+let pm_deg = phase_fb - 360*floor((phase_fb + 270)/360) + 180
 print pm_deg
-let pm_deg = phase_pg + 180
+let pm_deg = phase_pg - 360*floor((phase_pg + 270)/360) + 180
 print pm_deg
+
+* least distance from -180 deg wherever the pass-gate loop still has gain: below zero, the loop
+* is only conditionally stable
+let pg_wrapped = pg_deg - 360*floor((pg_deg + 270)/360)
+let pg_floor_deg = vecmin(pg_wrapped + 1000*(pg_db le 0)) + 180
+print pg_floor_deg
 wrdata loop_bode.txt fb_db fb_deg pg_db pg_deg
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, in two rounds, by working concrete cases through it.
 The table keeps each case that held, its severity, the fix, and the test or run that covers it. The
-results of those runs are in docs/review.md.
+results of those runs are in doc/review.md.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,14 @@ results of those runs are in docs/review.md.
      - low
      - run counts and times recorded
      - signoff/README.md
+   * - R12: the loop bench opens the loop only at FB, where the Miller loop through Cm1 stays closed. At the
+       pass gate the margin is 15.8 to 18.3 deg at 1 mA into 100 pF, and the loop is conditionally stable
+       at 50 uA into 100 pF
+     - high
+     - not fixed yet. The loop bench now opens the loop at the pass gate too, and the zout bench reads the
+       output impedance's peak. Five compensation attempts are recorded in doc/design-notes.md; none kept
+       the supply rejection met, so the compensation is unchanged and the rows are listed
+     - phase_margin (both breaks), pass_gate_floor, output_impedance_q, small_step_ringing
    * - S2: a slowly ramping rail calibrates where the analog side cannot work and keeps the wrong code. The
        run showed it through a false analog-ready flag between 0.75 and 0.93 V of rail rather than through
        the tail's headroom

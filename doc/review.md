@@ -18,6 +18,7 @@ schematic (no block is extracted yet), unless a row says otherwise.
 | R9 output budget | regulate prints fb_minus_vref_mv; trim prints divider_error_mv per sample | output within 1.1964 to 1.2009 V over 24 samples and three corners; divider ratio error about 0.95 mV sigma at VOUT (tt, 8 samples), above the 2 mV 3-sigma budget |
 | R10 inner Miller loop | lstep: a 10 uA step at 50 uA into 100 pF, ring_pct (own row small_step_ringing), from `signoff sim signoff/zamreg.toml lstep --corner tt,ss_cold,ff_hot` | missed: the overshoot after the first dip is 45.5 % of the dip at ff_hot and 28.9 % at tt (19.0 % at ss_cold), against the row's 25 %; listed in signoff/pending. An earlier window that began 1 us after the step missed the overshoot and read 1.7 % |
 | R11 CI time | signoff/README.md | 82 CPU-minutes, 11 min 21 s on 8 cores |
+| R12 loop seen at the pass gate | loop opens the loop at FB and at the pass gate and prints pm_deg and the UGF of each, and pg_floor_deg (own row pass_gate_floor); zout prints the output impedance's peak and its Q against VOUT's own capacitance (own row output_impedance_q); `signoff sim signoff/zamreg.toml loop --corner tt,ss_cold,ff_hot`, likewise zout | missed with the landed compensation: pass-gate margin 15.8 deg at ss_cold, 1 mA, 100 pF (FB break 56.6 deg or more); the pass-gate loop passes -180 deg with gain left at 50 uA into 100 pF at every corner (-39.2 deg at tt); Q of the output impedance 3.6 at ss_cold, 1 mA, 100 pF (357 Ohm at 15.8 MHz). Five recorded attempts in doc/design-notes.md; the best held 47.0 deg at every point but lost the supply rejection at 100 kHz (17 dB). Listed in signoff/pending |
 | S1 supply rejection at 100 kHz with a current-sink load | psr with the 10 mA compliant sink of benches/load.spice, fixed tail | 41.3 dB worst (ss_cold); the loop gain is about 22 dB there, and PG follows the rail through the second stage's PMOS mirror, so the pass device's gate-source ripple is 27 dB below the rail's (hand run at ss_cold) |
 | S2 calibration on a slow rail | rampup scenario 4: rail held 20 mV above the analog-ready threshold through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.12 mV at ss_cold (0.05 mV at tt); the 100 us ramp result is under R5 |
 

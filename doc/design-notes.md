@@ -31,6 +31,46 @@ over 4 us. trim read 1.218 V at 50 uA, and start-up took 19.3 us. Fix: 100 kOhm,
 from 62 to 57 degrees. A source-degenerated gm4 was tried too; it ended the limit cycle as well but left
 under 4 dB of gain margin.
 
+## The loop seen at the pass gate
+
+The loop bench first opened the loop only at the amplifier's FB input, where the Miller loop through Cm1
+stays closed. Opened at the pass gate as well (the one node that every loop passes), the margin of the
+unchanged compensation is 15.8 to 18.3 deg at 1 mA into 100 pF at all three corners, 17.6 deg at 50 uA with
+no load capacitance, and the phase lies below -180 deg from about 100 kHz to 1 MHz at 50 uA into 100 pF
+(conditionally stable). The output impedance at 1 mA into 100 pF peaks at 324 Ohm at 15.8 MHz, a Q of 3.3
+against the load capacitor. The second stage drives PG with only gm4 of about 0.16 mS beside the pass gate's
+4 to 6 pF, so the pole pair of PG and VOUT that the Miller loop closes has a damping near 0.1.
+
+Five structures were tried at the pass-gate break with `build/dev` copies of the core, each over 50 uA,
+1 mA and 20 mA with 0 and 100 pF. None kept every met row met, so the compensation is unchanged and the
+phase_margin row is listed with these attempts. Figures are schematic.
+
+1. **Damping stage with a low corner and a pass-device Miller capacitor.** M4 160/1 at 30 uA (gm4 about
+   0.65 mS), Cm2 5.4 pF with 1 MOhm (corner near 30 kHz), a 2.9 pF capacitor from PG to VOUT across the pass
+   device, Cm1 3.5 pF, second-stage mirror 1:4. The pass-gate margin was 47.0 deg or more at every corner,
+   load and capacitance, the FB margin 55.7 deg or more, and the output impedance's Q at most 0.95; the load
+   step and the small-step ringing were met (38 mV, 13.5 %). Supply rejection at 100 kHz fell from 41 to
+   17 dB: M4's gate follows PG from 30 kHz up, so PG is tied to VSS through 1/gm4 and no longer follows the
+   rail, and the pass device sees the whole ripple. The low corner was needed: with the old 0.8 MHz corner
+   the pass-gate loop passes -180 deg at 50 uA into 100 pF.
+2. **The same damping stage as a PMOS from VIN.** Supply rejection at 100 kHz came back to 37 to 39 dB and
+   the margins reached 48.5 deg at ff_hot, but a 1 to 10 mA load step collapsed the output to 0.1 V at tt
+   and ss_cold: when PG must fall, M4's gate follows it through Cm2 and the PMOS turns on hard, so PG only
+   moves as fast as the gate recovers through R4. A corner of 0.3 MHz still collapsed at tt and ss_cold.
+3. **The PMOS damping stage with its sink driven from N1D** (class AB from the amplifier's diode side). The
+   load step still collapsed (330 to 550 mV) and the pass-gate margin fell to 31.6 deg.
+4. **The PMOS damping stage with a current limiter in its source.** Supply rejection 42 dB and load step
+   21 to 28 mV at tt and ff_hot, but 263 mV at ss_cold, and the limiter's degeneration of gm4 dropped the
+   margin to 25.6 to 30.7 deg at ff_hot, 50 uA, 100 pF.
+5. **NMOS damping stage between the two corners.** With 200 kOhm and 1.9 pF the supply rejection at 100 kHz
+   is 26.5 dB at ss_cold (limit 26) and the worst pass-gate margin 40.6 deg; with the old corner and the
+   larger gm4, 31 dB and 32.5 deg, while the small-step ringing rose to 62 %. The trade between rail
+   rejection and light-load damping stays as long as the damping conductance is tied to VSS.
+
+What the attempts show: damping that keeps the rejection must be tied to VIN, and then PG needs a pull-down
+that follows the signal, as strong as the damping stage's large-signal current (a class-AB second stage).
+That is the next design step, before the core is drawn.
+
 ## Trim
 
 **The trim step was 2.3 mV, not 1 mV.** The DAC unit was sized from the weak-inversion gm of the pair
@@ -63,7 +103,7 @@ monitors are too weak to compare, their nodes float towards VIN, and AOK_L reads
 enough for a whole search at a rail where the comparator cannot decide. The logic held that code once ready
 was set. Fix: the logic restarts the search on any fall of aok, after ready too, as the plan's modes require;
 AOK_L falls again at 0.93 V and the final search runs once the rail passes 1.41 V. The false high of AOK_L at
-low rail remains in the bias and is listed in docs/review.md.
+low rail remains in the bias and is listed in doc/review.md.
 
 ## Blocks built in parallel
 
