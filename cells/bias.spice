@@ -1,5 +1,9 @@
 * bias: constant-gm reference, PTAT and flat sinks, rail monitor, logic-supply detector
-.subckt bias VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF
+
+* The core's K-side gates and the follower's sense gate each come in two halves, so that the loop
+* bench can open either loop; bias joins them.
+.subckt bias_split VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF NMOS_GATE CORE_GATE
++ CTAT_NODE CTAT_GATE
 
 * enable buffers
 XMEN1P enable_bar EN_HV VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
@@ -12,14 +16,14 @@ XMEN2N enable enable_bar VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP1 pmos_gate pmos_gate VIN VIN sg13_hv_pmos w=8u l=2u ng=1
 XMP2 nmos_gate pmos_gate VIN VIN sg13_hv_pmos w=8u l=2u ng=1
 XMN1 nmos_gate nmos_gate VSS VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2A pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2B pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2C pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2D pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2E pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2F pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2G pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
-XMN2H pmos_gate nmos_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2A pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2B pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2C pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2D pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2E pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2F pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2G pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
+XMN2H pmos_gate core_gate core_source VSS sg13_hv_nmos w=20u l=1u ng=2
 XRCORE core_source VSS VSS rppd w=1u l=56.6u b=3
 XCWPG pmos_gate VSS cparasitic c=5f
 XCWNG nmos_gate VSS cparasitic c=5f
@@ -49,15 +53,24 @@ XMDFC IB_DFC out_gate VSS VSS sg13_hv_nmos w=10u l=4u ng=5
 * VSG/R current, PMOS flipped follower
 * the stack is two VSG, which fits 1.5 V at -40 C; an NMOS follower's body effect does not
 * sense device biased at a quarter of the core current, deep in weak inversion for a steep VSG
-* no compensation cap: ctat_drive, on the follower's gate, is the dominant pole
+* ctat_drive is the dominant pole; ctat_node, loaded by XMC1 and XMCK, sits near the crossover
 XRCTAT VIN ctat_node VSS rppd w=0.5u l=189u b=7
-XMC1 ctat_drive ctat_node VIN VIN sg13_hv_pmos w=40u l=1u ng=4
+XMC1 ctat_drive ctat_gate VIN VIN sg13_hv_pmos w=40u l=1u ng=4
 XMCS ctat_drive nmos_gate VSS VSS sg13_hv_nmos w=5u l=1u ng=1
 XMC2 ctat_sink ctat_drive ctat_node ctat_node sg13_hv_pmos w=40u l=0.5u ng=4
 XMOFFC ctat_drive enable VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMZ ctat_sink ctat_sink VSS VSS sg13_hv_nmos w=20u l=1u ng=2
 XMOFFZ ctat_sink enable_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XCWCN ctat_node VSS cparasitic c=5f
+XCC ctat_drive ctat_node cap_cmim w=20u l=20u  ; 0.6 pF: a zero under ctat_node's pole, 58 deg
+
+* follower slew boost
+* XCC drags ctat_node along with ctat_drive, so XMCS alone would slew both for 2 us at enable
+* a sink of four times XMCS helps until the CTAT monitor sees the follower's current
+XMBI ctat_low ctat_compare VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMBIN ctat_low ctat_compare VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMBB ctat_drive nmos_gate boost_mid VSS sg13_hv_nmos w=20u l=1u ng=2
+XMBS boost_mid ctat_low VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * CTAT turned up to VIN
 XMZ2 ctat_up ctat_sink VSS VSS sg13_hv_nmos w=20u l=1u ng=2
@@ -105,12 +118,22 @@ XMCK ctat_compare ctat_node VIN VIN sg13_hv_pmos w=40u l=1u ng=4
 XMCKS ctat_compare nmos_gate VSS VSS sg13_hv_nmos w=1.25u l=1u ng=1
 XMOFFK ctat_compare enable_bar VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* ready: enable, rail, core and CTAT currents
+* start-up finished
+* while the start-up injects, XMP1 carries its current and the monitors read a bias that is not there
+* slow to rise: the monitors settle up to 0.6 us after the core snaps on at a low rail
+XMSTP started_pull start VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMSTL started VSS started_pull VIN sg13_hv_pmos w=0.5u l=10u ng=1  ; 1.1 us or more into XCST, off start's gate
+XMSTN started start VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XCST started VSS cap_cmim w=20u l=20u
+
+* ready: enable, start-up finished, rail, core and CTAT currents
 XMNAP ok_bar enable VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+XMNEP ok_bar started VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMNBP ok_bar vin_ok VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMNCP ok_bar bias_compare VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMNDP ok_bar ctat_compare VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-XMNAN ok_bar enable nand_upper VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMNAN ok_bar enable nand_top VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMNEN nand_top started nand_upper VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMNBN nand_upper vin_ok nand_middle VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMNCN nand_middle bias_compare nand_lower VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMNDN nand_lower ctat_compare VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -133,4 +156,9 @@ XMFD2N force_second force_first VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMFD3P FORCE_OFF force_second VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
 XMFD3N FORCE_OFF force_second VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
+.ends bias_split
+
+.subckt bias VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF
+XSPLIT VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF nmos_gate nmos_gate ctat_node
++ ctat_node bias_split
 .ends bias
