@@ -105,6 +105,25 @@ was set. Fix: the logic restarts the search on any fall of aok, after ready too,
 AOK_L falls again at 0.93 V and the final search runs once the rail passes 1.41 V. The false high of AOK_L at
 low rail remains in the bias and is listed in doc/review.md.
 
+## Bias repairs
+
+- **AOK_L read high at a low rail.** On a rising rail it was high from 0.75 to 0.93 V (tt) and 0.95 to
+  1.23 V (ss_cold): the start-up's current through XMP1 looked like core current to the current monitor, and
+  the rail and CTAT monitors default to ready while their sinks are dead. Fix: a fifth input on the ready
+  NAND, started, which rises only once the start node is low.
+- **A race after the core turned on.** With a fast inverter on start, a 170 ns pulse of AOK_L got through,
+  because the monitors settle after the start node falls (up to 0.45 us on a 10 us ramp). started now rises
+  through a 0.5/10 PMOS into 0.6 pF, 1.1 us or more, and that device is kept off the start node's gate so the
+  start-up itself is not slowed.
+- **The PMOS flipped follower had 27 to 30 deg of margin.** Its node carries the gates of XMC1 and the
+  monitor copy XMCK, which put the pole just above the 12 MHz crossover (about 45 % overshoot). Fix: 0.6 pF
+  across XMC2's gate and source, a zero under that pole, for 58 to 73 deg.
+- **That capacitor slowed the bias start-up past its limit** (3.13 us at ss_cold against 3 us), because XMCS
+  alone had to slew both nodes. Fix: a boost sink of four times XMCS, on until the CTAT monitor sees the
+  follower's current; 1.01 us at ss_cold.
+- **aok_low stopped with 'timestep too small'.** Three bias copies switching together on one 1 Ohm rail node
+  stopped the run at the flag's edge. Each copy has its own 1 Ohm branch.
+
 ## Blocks built in parallel
 
 - bias: an NMOS flipped follower for the VGS/R current ran out of headroom at ss_cold (body effect put its

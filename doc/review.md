@@ -22,13 +22,21 @@ schematic (no block is extracted yet), unless a row says otherwise.
 | S1 supply rejection at 100 kHz with a current-sink load | psr with the 10 mA compliant sink of benches/load.spice, fixed tail | 41.3 dB worst (ss_cold); the loop gain is about 22 dB there, and PG follows the rail through the second stage's PMOS mirror, so the pass device's gate-source ripple is 27 dB below the rail's (hand run at ss_cold) |
 | S2 calibration on a slow rail | rampup scenario 4: rail held 20 mV above the analog-ready threshold through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.12 mV at ss_cold (0.05 mV at tt); the 100 us ramp result is under R5 |
 
-## Known weaknesses not yet closed
+The cases that the review of the landed circuit added beside R12:
 
-- The inner loop rings after a small fast load step at 50 uA into 100 pF (R10 above), although the
-  phase margin from the outer loop's break is 57 degrees or more.
+| case | run or test | result |
+|---|---|---|
+| AOK_L low at every rail below its threshold | aok_low: four bias copies on a 100 us ramp from 0 to {vdd} and back (enable tied to the rail, held at VDDL, and through the top's level shifter) and a 10 us ramp; own row analog_ready_low_rail (at most 0.1 V below 1.25 V of rail) | met: at most 17 uV at every corner (it was 1.24 V at tt and 1.14 V at ss_cold) |
+| stability of the bias's flipped follower and core loop | bias_loop: double injection at the follower's gate and at the core's K-side gates, and a 20 nA step; own rows bias_follower_margin, bias_follower_step, bias_core_loop_margin | follower 58.4 deg or more and 13.7 % overshoot or less (it was 27.5 deg and 47 %); the constant-gm loop's gain is about 0.35, 8.9 dB or more below 1 |
+| rail dip of 100 mV for 0.5 us after ready | not built yet | listed in signoff/pending |
+| true operating points | not done: five calibrating benches still reach theirs through the transient fallback | listed |
+| divider ratio error | not changed | 0.95 mV sigma at VOUT; listed |
+| crossings and drift | make crossings and make drift are not written | listed |
 
-- AOK_L reads high for about 10 us while the rail passes 0.75 to 0.93 V (bias monitors too weak to compare).
-  Harmless now that the logic restarts on its fall, but the bias should hold it low.
+
+- The inner loop is underdamped at every load (R12 above): 15.8 deg at the pass gate at ss_cold, 1 mA,
+  100 pF, and it rings after a small fast load step at 50 uA into 100 pF (R10).
+
 - The N1-N1D equaliser is below threshold at ss_cold; the two settle clocks carry the reset (R7 rows pass).
 - Comparator kickback through the unequal impedances of N1 and N1D can flip a decision on a residue under
   about 0.2 of a step.
