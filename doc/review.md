@@ -28,7 +28,7 @@ The cases that the review of the landed circuit added beside R12:
 |---|---|---|
 | AOK_L low at every rail below its threshold | aok_low: four bias copies on a 100 us ramp from 0 to {vdd} and back (enable tied to the rail, held at VDDL, and through the top's level shifter) and a 10 us ramp; own row analog_ready_low_rail (at most 0.1 V below 1.25 V of rail) | met: at most 17 uV at every corner (it was 1.24 V at tt and 1.14 V at ss_cold) |
 | stability of the bias's flipped follower and core loop | bias_loop: double injection at the follower's gate and at the core's K-side gates, and a 20 nA step; own rows bias_follower_margin, bias_follower_step, bias_core_loop_margin | follower 58.4 deg or more and 13.7 % overshoot or less (it was 27.5 deg and 47 %); the constant-gm loop's gain is about 0.35, 8.9 dB or more below 1 |
-| rail dip of 100 mV for 0.5 us after ready | not built yet | listed in signoff/pending |
+| rail dip of 100 mV for 0.5 us after ready | rampup scenario 6: 10 us ramp, calibration, then a 100 mV dip with 50 ns edges at 1 mA into 100 pF; own rows rail_dip_output_low, rail_dip_output_high, rail_dip_code_kept (`signoff sim signoff/zamreg.toml rampup --corner ss_cold,tt,ff_hot --at scenario=6`) | the code is kept at every corner; VOUT leaves the window, 1.1519 to 1.2445 V at ss_cold, because the loop rejects the rail's 50 ns edges by 10 dB or less; listed |
 | true operating points | not done: five calibrating benches still reach theirs through the transient fallback | listed |
 | divider ratio error | not changed | 0.95 mV sigma at VOUT; listed |
 | crossings and drift | make crossings and make drift are not written | listed |
