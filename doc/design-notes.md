@@ -152,6 +152,12 @@ low rail remains in the bias and is listed in doc/review.md.
   50.07 us and the overshoot at 50.2 us; it read 1.7 % at ff_hot where the overshoot is 45 % of the dip. The
   window now starts at the dip (min_at). The row is missed and listed.
 
+- The rail-dip figures of rampup first read 0 V, then exactly the settled output: `meas tran vout` makes
+  a vector named vout, and v(VOUT) after it reads that scalar. The dip window is now read before that
+  measure, as a mask on the waveform.
+- Phases of the loop bench come from cph, which carries the phase on past +180 deg where a doublet turns
+  it up; one attempt's margin read 403 deg. The bench now takes each phase into (-270, 90] deg first.
+
 - In a .control section `>` is a redirection, so `(b4 > half)` failed; comparisons use `gt`.
 - `.meas ... par()` needs its vectors saved, and `db()` is no .meas function; such figures are computed in
   the .control section.
