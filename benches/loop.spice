@@ -28,6 +28,10 @@ XLOAD VOUT 0 load iload={iload} cload={cload}
 save FB FBA PGC PGP VOUT vpfb#branch vppg#branch
 op
 
+* Middlebrook's combination of voltage and current injection, and a phase taken into (-270, 90] deg
+define middlebrook(tv, ti) (tv*ti - 1)/(tv + ti + 2)
+define wrapped(deg) deg - 360*floor((deg + 270)/360)
+
 * FB break: voltage, then current injection
 alter VPFB acmag=1
 ac dec 40 10 1g
@@ -37,7 +41,7 @@ alter IPFB acmag=1
 ac dec 40 10 1g
 let forward = -i(VPFB)
 let ti = (1 - forward)/forward
-let t_fb = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t_fb = middlebrook(ac1.tv, ti)
 alter IPFB acmag=0
 
 * pass-gate break: voltage, then current injection
@@ -49,7 +53,7 @@ alter IPPG acmag=1
 ac dec 40 10 1g
 let forward = -i(VPPG)
 let ti = (1 - forward)/forward
-let t_pg = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t_pg = middlebrook(ac3.tv, ti)
 
 * Middlebrook's combination at each break
 let fb_db = db(ac2.t_fb)
@@ -63,17 +67,16 @@ meas ac ugf_pg_hz when pg_db=0 fall=LAST
 meas ac phase_pg find pg_deg when pg_db=0 fall=LAST
 meas ac dc_gain_pg_db find pg_db at=10
 
-* Phases are taken into (-270, 90] deg before they are read: a pole-zero doublet near 100 kHz at
-* light load turns the pass-gate phase up through 0 deg, and cph carries it on past 180.
-let pm_deg = phase_fb - 360*floor((phase_fb + 270)/360) + 180
+* Phases are wrapped before they are read: a pole-zero doublet near 100 kHz at light load turns the
+* pass-gate phase up through 0 deg, and cph carries it on past 180.
+let pm_deg = wrapped(phase_fb) + 180
 print pm_deg
-let pm_deg = phase_pg - 360*floor((phase_pg + 270)/360) + 180
+let pm_deg = wrapped(phase_pg) + 180
 print pm_deg
 
 * least distance from -180 deg wherever the pass-gate loop still has gain: below zero, the loop
 * is only conditionally stable
-let pg_wrapped = pg_deg - 360*floor((pg_deg + 270)/360)
-let pg_floor_deg = vecmin(pg_wrapped + 1000*(pg_db le 0)) + 180
+let pg_floor_deg = vecmin(wrapped(pg_deg) + 1000*(pg_db le 0)) + 180
 print pg_floor_deg
 wrdata loop_bode.txt fb_db fb_deg pg_db pg_deg
 .endc
