@@ -12,6 +12,4 @@ XMCN VOUT CALB_HV CMV VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMCP VOUT CAL_HV CMV VIN sg13_hv_pmos w=20u l=0.45u ng=4
 
 * wire loads
-XCW1 PG VSS cparasitic c=20f
-XCW2 CMV VSS cparasitic c=10f
 .ends core

@@ -16,5 +16,4 @@ XM4 PG G4 VSS VSS sg13_hv_nmos w=12u l=1u ng=2
 XCM2 PG G4 cap_cmim w=36u l=36u
 
 * wire loads
-XCW1 G4 VSS cparasitic c=5f
 .ends dfc

@@ -28,7 +28,4 @@ XMEN N1 EQ_HV N1D VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMEP N1 EQB_HV N1D VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * wire loads
-XCW1 N1 VSS cparasitic c=10f
-XCW2 N1D VSS cparasitic c=10f
-XCW3 TAIL VSS cparasitic c=5f
 .ends ea

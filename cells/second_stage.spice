@@ -16,5 +16,4 @@ XMN6 D6 D6 VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 XMN5 PG D6 VSS VSS sg13_hv_nmos w=12u l=1u ng=2
 
 * wire loads
-XCW1 D3 VSS cparasitic c=5f
 .ends second_stage
