@@ -23,6 +23,8 @@ XCAL VDDL 0 CLK EN AOK CMP CAL EQ CKC T4 T3 T2 T1 T0 READY cal_logic
 VPROG PROGRAM 0 PWL(0 50u 13u 50u 13.5u 1m 17u 1m 17.5u 10m 21u 10m 21.5u 20m 25u 20m 25.5u 50u)
 XLOAD VOUT 0 PROGRAM load_step cload={cload}
 
+* Operating point (off state, logic in reset) at ss_cold: in 2 of 8 mismatch samples ngspice falls
+* back to a transient op. Not yet checked whether that point is a true one. See doc/design-notes.md.
 .tran 5n 30u
 .meas tran v_50u avg v(VOUT) from=12u to=13u
 .meas tran v_1m avg v(VOUT) from=16u to=17u

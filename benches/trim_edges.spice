@@ -31,6 +31,9 @@ save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0 PLANT
 op
 let shift = v(PLANT)
 alter @n.xreg.xreg.xcore.xea.xmp1.nsg13_hv_pmos[delvto] = shift
+* Operating point at ss_cold: the op above converges; the transient's own op after the planted shift
+* falls back to a transient op for 2 of 8 planted values. Not yet checked whether that point is a
+* true one. See doc/design-notes.md.
 tran 5n 14u
 meas tran fb avg v(xreg.fb) from=12u to=14u
 meas tran vref avg v(VREF) from=12u to=14u

@@ -163,3 +163,26 @@ low rail remains in the bias and is listed in doc/review.md.
   the .control section.
 - A vector made before `reset` lives in the old plot; the offset bench reads the first run's measures as
   tran1.NAME.
+
+## Operating points
+
+In the last full run, 15 runs reached their operating point only through ngspice's transient fallback: all
+at ss_cold (-40 C, 1.5 V). These were loop and zout at 50 uA to 20 mA, psr, lstep, 2 of 8 trim samples and 2
+of 8 trim_edges offsets. No run at tt or ff_hot did. What was found, on the schematic at HEAD:
+
+- The point that the fallback reaches is a true operating point: with every node set to it as a .nodeset,
+  Newton converges at once with no stepping (psr at 10 mA, loop at 50 uA). Not checked for trim or trim_edges.
+- The cause is not a node without a DC path. In regulation, every node's impedance to ground at 1 mHz is
+  below 1 MOhm except two leakage-only nodes in the comparator: the tail T (3e14 Ohm) and the latch's stack
+  node LQ (3e13 Ohm). Neither explains the failure. A 1 TOhm shunt on every node (gshunt) does not cure it,
+  and neither does resetting T and putting the latch's set inputs at the bottom of its stacks.
+- It depends on the temperature and on the path that stepping takes. psr converges at -35 C. A gmin step of
+  2 in place of 10 (gminfactor=2) cures psr, zout at 1 and 20 mA, and loop at 1 mA, but breaks zout at
+  50 uA, loop at 50 uA and 20 mA, and lstep. These options did not help: itl1, gminsteps, srcsteps,
+  noopiter, reltol=1e-3, KLU, pivrel. Nodesets on parts of the circuit helped only in chance combinations, and
+  the same values rounded to 10 mV failed.
+- With the bias replaced by ideal sinks, or with the comparator taken out, psr converges. The bias alone
+  converges too.
+
+Open: the decks carry this note next to their analysis. A robust fix still needs the stepping path
+followed through the bias at -40 C.
