@@ -106,12 +106,27 @@ class Commands(unittest.TestCase):
         self.assertEqual(command, ["signoff", "sim", "mk/crossings.toml", "startup", "--corner", "ff_hot_wcs",
                                    "-j", "1", "--out", "build/x", "--at", "iload=5e-05"])
 
+    def test_planting_benches_run_on_schematics(self):
+        self.assertIn("--schematic", crossings.sim_command("trim_edges", "ss_cold_bcs", [], Path("x")))
+        self.assertNotIn("--schematic", crossings.sim_command("regulate", "ss_cold_bcs", [], Path("x")))
+
+    def test_extracted_blocks_named(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder)
+            self.assertEqual(crossings.netlists(out), "configured netlists")
+            (out / "netlists").mkdir()
+            for name in ("bias.schematic.spice", "core.spice", "pass.schematic.spice"):
+                (out / "netlists" / name).write_text("* netlist\n")
+            self.assertEqual(crossings.netlists(out), "core extracted")
+            (out / "netlists/core.spice").rename(out / "netlists/core.schematic.spice")
+            self.assertEqual(crossings.netlists(out), "schematics")
+
     def test_hold_is_run_at_the_other_end_with_the_code(self):
         steps = {label: step for label, *step in crossings.drift_steps()}
         self.assertEqual(steps["hold_hot"], ["drift_hold", 105, -40, "trim_cold"])
         self.assertEqual(steps["hold_cold"], ["drift_hold", -40, 105, "trim_hot"])
         command = crossings.drift_command("drift_hold", 105, 0.008, 9, Path("out"))
-        self.assertEqual(command[-6:], ["--at", "temp=105", "--at", "planted=0.008", "--at", "code=9"])
+        self.assertEqual(command[-7:], ["--schematic", "--at", "temp=105", "--at", "planted=0.008", "--at", "code=9"])
 
 
 class Document(unittest.TestCase):
@@ -139,7 +154,8 @@ class Document(unittest.TestCase):
 
 class DriftReport(Folder):
 
-    def drift_run(self, label, bench, temperature, code, vout, offset, mid=None, status="met on the schematic"):
+    def drift_run(self, label, bench, temperature, code, vout, offset, mid=None, status="met on the schematic",
+                  held=None):
         prefix = bench
         where = f"tt planted=0.008 temp={temperature}"
         table = [f"| {self.about(f'{prefix}_vout')} | at least 1.182, at most 1.218 | {vout} | V | {where} "
@@ -153,14 +169,15 @@ class DriftReport(Folder):
             values.append(f"drift_trim_code,{where},{code},,schematic")
         else:
             values.append(f"drift_hold_untrimmed,{where},{mid},mV,schematic")
+            values.append(f"drift_hold_code,{where},{held},,schematic")
         self.run_folder(self.folder / label, f"signoff sim mk/crossings.toml {bench}", table, values)
 
     def test_codes_cross_over_and_signs_kept(self):
         self.drift_run("trim_cold", "drift_trim", -40, 8.0, 1.1974, -0.8596)
         self.drift_run("trim_hot", "drift_trim", 105, 11.0, 1.1978, 0.41)
-        self.drift_run("hold_hot", "drift_hold", 105, None, 1.2030, 2.6, mid=-8.961)
+        self.drift_run("hold_hot", "drift_hold", 105, None, 1.2030, 2.6, mid=-8.961, held=8.0)
         self.drift_run("hold_cold", "drift_hold", -40, None, 1.1950, -3.1, mid=-7.5,
-                       status="missed on the schematic")
+                       status="missed on the schematic", held=11.0)
         body, failures = crossings.drift_report(runs=self.folder)
         self.assertEqual(failures, [])
         lines = {line.split("|")[3].strip(): line for line in body.splitlines()
@@ -173,11 +190,21 @@ class DriftReport(Folder):
     def test_missing_hold_fails(self):
         self.drift_run("trim_cold", "drift_trim", -40, 8.0, 1.1974, -0.8596)
         self.drift_run("trim_hot", "drift_trim", 105, 11.0, 1.1978, 0.41)
-        self.drift_run("hold_hot", "drift_hold", 105, None, 1.2030, 2.6, mid=-8.961)
+        self.drift_run("hold_hot", "drift_hold", 105, None, 1.2030, 2.6, mid=-8.961, held=8.0)
         body, failures = crossings.drift_report(runs=self.folder)
         self.assertEqual(len(failures), 1)
         self.assertIn("hold_cold", failures[0])
         self.assertIn("Runs without a figure: hold_cold", body)
+
+
+    def test_hold_of_another_code_fails(self):
+        self.drift_run("trim_cold", "drift_trim", -40, 8.0, 1.1974, -0.8596)
+        self.drift_run("trim_hot", "drift_trim", 105, 11.0, 1.1978, 0.41)
+        self.drift_run("hold_hot", "drift_hold", 105, None, 1.2030, 2.6, mid=-8.961, held=16.0)
+        self.drift_run("hold_cold", "drift_hold", -40, None, 1.1950, -3.1, mid=-7.5, held=11.0)
+        _, failures = crossings.drift_report(runs=self.folder)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("held code 16, not the 8", failures[0])
 
 
 class CrossingsReport(Folder):

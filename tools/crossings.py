@@ -30,13 +30,18 @@ BENCHES = [
     ("loop", "loop", [], "its six load points"),
     ("amplifier and regulation", "regulate", [], "10 mA"),
     ("start-up", "startup", ["iload=5e-05"], "50 uA only, the slower of its two loads"),
-    ("trim", "trim_edges", ["planted=-0.0155"], "-15.5 mV planted only, the widest offset inside the range"),
+    ("trim", "trim_edges", ["planted=-0.0155"], "-15.5 mV planted only, the widest offset inside the range; "
+     "schematics only"),
     ("load step", "lstep", [], "one run"),
     ("bias", "biasup", [], "one run"),
     ("comparator", "cmp_decide", [], "one run"),
     ("bias", "bias_loop", [], "one run"),
     ("level shifter", "ls_switch", [], "one run"),
 ]
+
+# Benches that plant an offset by altering a device of the input pair by its schematic name, which an
+# extracted netlist renumbers: these run on the schematics, as signoff's --schematic does.
+SCHEMATIC_ONLY = {"trim_edges", "drift_trim", "drift_hold"}
 
 DRIFT_COLD = -40
 DRIFT_HOT = 105
@@ -157,6 +162,8 @@ def sim_command(bench, corner, at, out):
     if out.is_absolute():
         out = out.relative_to(ROOT)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    if bench in SCHEMATIC_ONLY:
+        command.append("--schematic")
     for setting in at:
         command += ["--at", setting]
     return command
@@ -204,6 +211,16 @@ def read_wall(runs):
         return f"{float(seconds) / 60:.1f} minutes of wall time with {workers} at once"
     except (OSError, ValueError):
         return "an unknown wall time"
+
+
+def netlists(out):
+    """Which blocks a run took from a layout, from the netlists that signoff wrote for it."""
+    folder = Path(out) / "netlists"
+    if not folder.is_dir():
+        return "configured netlists"
+    extracted = sorted(path.name.removesuffix(".spice") for path in folder.glob("*.spice")
+                       if not path.name.endswith(".schematic.spice"))
+    return f"{', '.join(extracted)} extracted" if extracted else "schematics"
 
 
 def read_run(out):
@@ -310,7 +327,7 @@ def crossings_report(root=ROOT, runs=CROSSING_RUNS):
             try:
                 command, code, seconds = read_run(out)
                 total_seconds += seconds
-                commands.append(f"- `{command}` (exit {code}, {seconds:.0f} s)")
+                commands.append(f"- `{command}` (exit {code}, {seconds:.0f} s, {netlists(out)})")
                 table = read_table(out / "spec/table.md", rows)
                 values = read_values(out / "spec/values.csv")
             except ReportError as error:
@@ -377,11 +394,11 @@ def drift_report(planted=DRIFT_PLANTED, root=ROOT, runs=DRIFT_RUNS):
     ]
     failures, commands = [], []
     results = {}
-    for label, bench, temperature, _, _ in drift_steps():
+    for label, bench, temperature, _, source in drift_steps():
         out = runs / label
         try:
             command, code, seconds = read_run(out)
-            commands.append(f"- `{command}` (exit {code}, {seconds:.0f} s)")
+            commands.append(f"- `{command}` (exit {code}, {seconds:.0f} s, {netlists(out)})")
             table = read_table(out / "spec/table.md", rows)
             values = read_values(out / "spec/values.csv")
             prefix = "drift_trim" if bench == "drift_trim" else "drift_hold"
@@ -393,6 +410,11 @@ def drift_report(planted=DRIFT_PLANTED, root=ROOT, runs=DRIFT_RUNS):
                 "vout_status": table[f"{prefix}_vout"]["Status"],
                 "offset_status": table[f"{prefix}_offset"]["Status"],
             }
+            if bench == "drift_hold":
+                held = integer_code(figure(values, "drift_hold_code"))
+                wanted = results.get(source, {}).get("code")
+                if held != wanted:
+                    raise ReportError(f"the DAC held code {held}, not the {wanted} calibrated by {source}")
         except (ReportError, KeyError) as error:
             failures.append(f"{label}: {error}")
             continue

@@ -13,7 +13,9 @@ simulations at once (`CROSSINGS_JOBS`), leaves each run in build/crossings/CORNE
 and rewrites its own part of this document between the generated markers. The text outside the markers is
 written by hand and kept. `python3 tools/crossings.py crossings --report-only` (or `drift`) rewrites a part
 from the last runs without simulating. A row left without a figure makes the target fail, while a missed row
-is recorded and does not. Together the two targets take about 14 minutes on two cores.
+is recorded and does not. Together the two targets took 13.9 minutes on two cores with the core's
+schematic, and 19.2 minutes once the core ran extracted, on a machine shared with other simulations. Of that,
+startup takes about 3.5 minutes and is the first to drop if the time matters more.
 
 The corners live in mk/crossings.toml, which includes signoff/zamreg.toml and adds the four corners, the two
 drift benches and the drift rows. Nothing of this is in signoff/, so the sign-off run in CI never sees it.
@@ -33,11 +35,17 @@ including rows that the configuration keeps to tt (regulate_tt): read regulate_t
 regulate_all. trim_rails_beyond_range is printed at the -15.5 mV point of trim_edges, which lies inside the
 trim range and is not one of its own points, so it is not counted.
 
+trim_edges and the drift benches plant their offset by altering a device of the input pair by its schematic
+name, which an extracted netlist renumbers, so they run with `--schematic`. Every other bench follows the
+configuration: where a block has a layout, its extracted netlist is simulated, and the command list after each
+crossing names the extracted blocks. signoff's status reads "on the schematic" for a run in which any block is
+still a schematic.
+
 Not run at the crossings: trim and offset (their rows are over mismatch samples, and `signoff sim` takes no
 fewer than two), psr, zout, iq, vddl_off, aok_low and rampup. The model and logic rows have no bench yet.
 
 <!-- begin generated: crossings -->
-This part was written by tools/crossings.py from the runs of `make crossings` at commit f6fb051 with these files changed or new: benches/drift_hold.spice, benches/drift_trim.spice, mk/crossings.toml, tools/crossings.py; a re-run rewrites it.
+This part was written by tools/crossings.py from the runs of `make crossings` at commit 782af83 with these files changed or new: mk/crossings.toml, signoff/zamreg.toml, tools/crossings.py; a re-run rewrites it.
 
 | Crossing | Process | Temperature | Rail | rppd, MIM | Logic supply | Crosses |
 |---|---|---|---|---|---|---|
@@ -51,7 +59,7 @@ This part was written by tools/crossings.py from the runs of `make crossings` at
 | loop | loop | its six load points |
 | amplifier and regulation | regulate | 10 mA |
 | start-up | startup | 50 uA only, the slower of its two loads |
-| trim | trim_edges | -15.5 mV planted only, the widest offset inside the range |
+| trim | trim_edges | -15.5 mV planted only, the widest offset inside the range; schematics only |
 | load step | lstep | one run |
 | bias | biasup | one run |
 | comparator | cmp_decide | one run |
@@ -62,16 +70,16 @@ This part was written by tools/crossings.py from the runs of `make crossings` at
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 14.6 to 87.18 deg (12 values; worst at ss_cold_1v8 cload=1e-10 iload=0.001) | missed on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | -37.08 to 31.28 deg (6 values; worst at ss_cold_1v8 cload=1e-10 iload=5e-05) | missed on the schematic |
+| phase_margin | locked | at least 45 | 14.36 to 87.01 deg (12 values; worst at ss_cold_1v8 cload=1e-10 iload=0.001) | missed on the schematic |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 | -36.65 to 31.66 deg (6 values; worst at ss_cold_1v8 cload=1e-10 iload=5e-05) | missed on the schematic |
 | regulate_tt | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
 | regulate_all | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
-| startup | locked | at most 20 | 8.033 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -7.025e-05 V | met on the schematic |
+| startup | locked | at most 20 | 8.068 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -5.773e-05 V | met on the schematic |
 | trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.0711 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 1 | missed on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 17.81 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 16.64 % | met on the schematic |
+| load_step | locked | at most 80 | 17.88 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 16.94 % | met on the schematic |
 | bias_startup | locked | at most 3 | 0.724 to 0.7332 us (2 values; worst at ss_cold_1v8) | met on the schematic |
 | analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.407 V | met on the schematic |
 | analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.373 V | met on the schematic |
@@ -84,36 +92,36 @@ This part was written by tools/crossings.py from the runs of `make crossings` at
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 86.87 and 17.62; cload=0 iload=0.001: 87.18 and 36.36; cload=0 iload=0.02: 86.96 and 53.51; cload=1e-10 iload=5e-05: 77.49 and 33.23; cload=1e-10 iload=0.001: 86.38 and 14.6; cload=1e-10 iload=0.02: 86.82 and 18.74
-- pass_gate_floor (deg): cload=0 iload=5e-05: 19.21; cload=0 iload=0.001: 26.46; cload=0 iload=0.02: 31.28; cload=1e-10 iload=5e-05: -37.08; cload=1e-10 iload=0.001: 5.184; cload=1e-10 iload=0.02: 20.65
+- phase_margin (deg): cload=0 iload=5e-05: 86.69 and 16.97; cload=0 iload=0.001: 87.01 and 35.29; cload=0 iload=0.02: 86.78 and 52.7; cload=1e-10 iload=5e-05: 77.46 and 32.86; cload=1e-10 iload=0.001: 86.21 and 14.36; cload=1e-10 iload=0.02: 86.65 and 18.34
+- pass_gate_floor (deg): cload=0 iload=5e-05: 18.08; cload=0 iload=0.001: 26.69; cload=0 iload=0.02: 31.66; cload=1e-10 iload=5e-05: -36.65; cload=1e-10 iload=0.001: 5.452; cload=1e-10 iload=0.02: 20.25
 - bias_startup (us): ss_cold_1v8: 0.7332 and 0.724
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/loop` (exit 1, 91 s)
-- `signoff sim mk/crossings.toml regulate --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/regulate` (exit 0, 82 s)
-- `signoff sim mk/crossings.toml startup --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/startup --at iload=5e-05` (exit 0, 85 s)
-- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/trim_edges --at planted=-0.0155` (exit 1, 67 s)
-- `signoff sim mk/crossings.toml lstep --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/lstep` (exit 0, 52 s)
-- `signoff sim mk/crossings.toml biasup --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/biasup` (exit 0, 17 s)
-- `signoff sim mk/crossings.toml cmp_decide --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/cmp_decide` (exit 0, 10 s)
-- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/bias_loop` (exit 0, 5 s)
-- `signoff sim mk/crossings.toml ls_switch --corner ss_cold_1v8 -j 1 --out /work/main/build/crossings/ss_cold_1v8/ls_switch` (exit 0, 2 s)
+- `signoff sim mk/crossings.toml loop --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/loop` (exit 1, 137 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/regulate` (exit 0, 106 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/startup --at iload=5e-05` (exit 0, 129 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/trim_edges --schematic --at planted=-0.0155` (exit 1, 75 s, schematics)
+- `signoff sim mk/crossings.toml lstep --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/lstep` (exit 0, 76 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/biasup` (exit 0, 21 s, schematics)
+- `signoff sim mk/crossings.toml cmp_decide --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/cmp_decide` (exit 0, 13 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/bias_loop` (exit 0, 6 s, configured netlists)
+- `signoff sim mk/crossings.toml ls_switch --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/ls_switch` (exit 0, 3 s, schematics)
 
 ### ff_hot_1v5
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 19.78 to 84.24 deg (12 values; worst at ff_hot_1v5 cload=0 iload=5e-05) | missed on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | -34.89 to 39.64 deg (6 values; worst at ff_hot_1v5 cload=1e-10 iload=5e-05) | missed on the schematic |
-| regulate_tt | locked | at least 1.182, at most 1.218 | 1.2 V | met on the schematic |
-| regulate_all | locked | at least 1.182, at most 1.218 | 1.2 V | met on the schematic |
-| startup | locked | at most 20 | 7.546 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | 0.0005743 V | met on the schematic |
+| phase_margin | locked | at least 45 | 20.05 to 84.02 deg (12 values; worst at ff_hot_1v5 cload=1e-10 iload=0.001) | missed on the schematic |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 | -34.54 to 40.02 deg (6 values; worst at ff_hot_1v5 cload=1e-10 iload=5e-05) | missed on the schematic |
+| regulate_tt | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
+| regulate_all | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
+| startup | locked | at most 20 | 7.616 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | 0.0006028 V | met on the schematic |
 | trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.1917 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 0 | met on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 19.67 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 46.34 % | missed on the schematic |
+| load_step | locked | at most 80 | 19.96 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 46.31 % | missed on the schematic |
 | bias_startup | locked | at most 3 | 0 to 0.5306 us (2 values; worst at ff_hot_1v5) | met on the schematic |
 | analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.407 V | met on the schematic |
 | analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.368 V | met on the schematic |
@@ -126,36 +134,36 @@ Commands:
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 83.61 and 19.78; cload=0 iload=0.001: 84.24 and 40.75; cload=0 iload=0.02: 80.86 and 83.09; cload=1e-10 iload=5e-05: 56.42 and 29.15; cload=1e-10 iload=0.001: 82.69 and 19.82; cload=1e-10 iload=0.02: 80.63 and 61.81
-- pass_gate_floor (deg): cload=0 iload=5e-05: 17.21; cload=0 iload=0.001: 31.13; cload=0 iload=0.02: 39.64; cload=1e-10 iload=5e-05: -34.89; cload=1e-10 iload=0.001: 4.475; cload=1e-10 iload=0.02: 39.14
+- phase_margin (deg): cload=0 iload=5e-05: 83.38 and 20.25; cload=0 iload=0.001: 84.02 and 41.35; cload=0 iload=0.02: 80.65 and 83.55; cload=1e-10 iload=5e-05: 56.26 and 29.05; cload=1e-10 iload=0.001: 82.46 and 20.05; cload=1e-10 iload=0.02: 80.42 and 62.45
+- pass_gate_floor (deg): cload=0 iload=5e-05: 16.86; cload=0 iload=0.001: 31.31; cload=0 iload=0.02: 40.02; cload=1e-10 iload=5e-05: -34.54; cload=1e-10 iload=0.001: 4.775; cload=1e-10 iload=0.02: 39.52
 - bias_startup (us): ff_hot_1v5: 0.5306 and 0
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/loop` (exit 1, 44 s)
-- `signoff sim mk/crossings.toml regulate --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/regulate` (exit 0, 55 s)
-- `signoff sim mk/crossings.toml startup --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/startup --at iload=5e-05` (exit 0, 57 s)
-- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/trim_edges --at planted=-0.0155` (exit 0, 46 s)
-- `signoff sim mk/crossings.toml lstep --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/lstep` (exit 1, 38 s)
-- `signoff sim mk/crossings.toml biasup --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/biasup` (exit 0, 13 s)
-- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/cmp_decide` (exit 0, 10 s)
-- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/bias_loop` (exit 0, 4 s)
-- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_1v5 -j 1 --out /work/main/build/crossings/ff_hot_1v5/ls_switch` (exit 0, 2 s)
+- `signoff sim mk/crossings.toml loop --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/loop` (exit 1, 56 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/regulate` (exit 0, 66 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/startup --at iload=5e-05` (exit 0, 92 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/trim_edges --schematic --at planted=-0.0155` (exit 0, 48 s, schematics)
+- `signoff sim mk/crossings.toml lstep --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/lstep` (exit 1, 49 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/biasup` (exit 0, 17 s, schematics)
+- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/cmp_decide` (exit 0, 11 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/bias_loop` (exit 0, 5 s, configured netlists)
+- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/ls_switch` (exit 0, 3 s, schematics)
 
 ### ss_cold_bcs
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 15.82 to 85.2 deg (12 values; worst at ss_cold_bcs cload=1e-10 iload=0.001) | missed on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | -37.93 to 36.11 deg (6 values; worst at ss_cold_bcs cload=1e-10 iload=5e-05) | missed on the schematic |
+| phase_margin | locked | at least 45 | 15.8 to 84.97 deg (12 values; worst at ss_cold_bcs cload=1e-10 iload=0.001) | missed on the schematic |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 | -37.5 to 36.58 deg (6 values; worst at ss_cold_bcs cload=1e-10 iload=5e-05) | missed on the schematic |
 | regulate_tt | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
 | regulate_all | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
-| startup | locked | at most 20 | 8.502 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.0001032 V | met on the schematic |
+| startup | locked | at most 20 | 8.564 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -6.413e-05 V | met on the schematic |
 | trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.5572 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 1 | missed on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 16.68 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 36.9 % | missed on the schematic |
+| load_step | locked | at most 80 | 16.74 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 36.98 % | missed on the schematic |
 | bias_startup | locked | at most 3 | 0.235 to 0.7935 us (2 values; worst at ss_cold_bcs) | met on the schematic |
 | analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.434 V | met on the schematic |
 | analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.402 V | met on the schematic |
@@ -168,36 +176,36 @@ Commands:
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 84.86 and 19.45; cload=0 iload=0.001: 85.2 and 39; cload=0 iload=0.02: 82.72 and 77.25; cload=1e-10 iload=5e-05: 70.83 and 28.88; cload=1e-10 iload=0.001: 84.06 and 15.82; cload=1e-10 iload=0.02: 82.53 and 51.73
-- pass_gate_floor (deg): cload=0 iload=5e-05: 19.44; cload=0 iload=0.001: 26.44; cload=0 iload=0.02: 36.11; cload=1e-10 iload=5e-05: -37.93; cload=1e-10 iload=0.001: 4.184; cload=1e-10 iload=0.02: 35.53
+- phase_margin (deg): cload=0 iload=5e-05: 84.64 and 19.22; cload=0 iload=0.001: 84.97 and 38.65; cload=0 iload=0.02: 82.53 and 77.37; cload=1e-10 iload=5e-05: 70.85 and 28.65; cload=1e-10 iload=0.001: 83.85 and 15.8; cload=1e-10 iload=0.02: 82.34 and 51.85
+- pass_gate_floor (deg): cload=0 iload=5e-05: 19.15; cload=0 iload=0.001: 26.67; cload=0 iload=0.02: 36.58; cload=1e-10 iload=5e-05: -37.5; cload=1e-10 iload=0.001: 4.475; cload=1e-10 iload=0.02: 36
 - bias_startup (us): ss_cold_bcs: 0.7935 and 0.235
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/loop` (exit 1, 193 s)
-- `signoff sim mk/crossings.toml regulate --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/regulate` (exit 0, 85 s)
-- `signoff sim mk/crossings.toml startup --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/startup --at iload=5e-05` (exit 0, 92 s)
-- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/trim_edges --at planted=-0.0155` (exit 1, 63 s)
-- `signoff sim mk/crossings.toml lstep --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/lstep` (exit 1, 55 s)
-- `signoff sim mk/crossings.toml biasup --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/biasup` (exit 0, 14 s)
-- `signoff sim mk/crossings.toml cmp_decide --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/cmp_decide` (exit 0, 10 s)
-- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/bias_loop` (exit 0, 5 s)
-- `signoff sim mk/crossings.toml ls_switch --corner ss_cold_bcs -j 1 --out /work/main/build/crossings/ss_cold_bcs/ls_switch` (exit 0, 2 s)
+- `signoff sim mk/crossings.toml loop --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/loop` (exit 1, 354 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/regulate` (exit 0, 97 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/startup --at iload=5e-05` (exit 0, 126 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/trim_edges --schematic --at planted=-0.0155` (exit 1, 78 s, schematics)
+- `signoff sim mk/crossings.toml lstep --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/lstep` (exit 1, 81 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/biasup` (exit 0, 18 s, schematics)
+- `signoff sim mk/crossings.toml cmp_decide --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/cmp_decide` (exit 0, 13 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/bias_loop` (exit 0, 6 s, configured netlists)
+- `signoff sim mk/crossings.toml ls_switch --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/ls_switch` (exit 0, 2 s, schematics)
 
 ### ff_hot_wcs
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 18.64 to 85.88 deg (12 values; worst at ff_hot_wcs cload=0 iload=5e-05) | missed on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | -35.66 to 35.28 deg (6 values; worst at ff_hot_wcs cload=1e-10 iload=5e-05) | missed on the schematic |
-| regulate_tt | locked | at least 1.182, at most 1.218 | 1.2 V | met on the schematic |
-| regulate_all | locked | at least 1.182, at most 1.218 | 1.2 V | met on the schematic |
-| startup | locked | at most 20 | 7.503 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | 0.000615 V | met on the schematic |
+| phase_margin | locked | at least 45 | 18.99 to 85.7 deg (12 values; worst at ff_hot_wcs cload=0 iload=5e-05) | missed on the schematic |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 | -35.32 to 35.61 deg (6 values; worst at ff_hot_wcs cload=1e-10 iload=5e-05) | missed on the schematic |
+| regulate_tt | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
+| regulate_all | locked | at least 1.182, at most 1.218 | 1.197 V | met on the schematic |
+| startup | locked | at most 20 | 7.513 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | 0.0006409 V | met on the schematic |
 | trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.7219 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 0 | met on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 21.34 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 24.82 % | met on the schematic |
+| load_step | locked | at most 80 | 21.59 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 24.83 % | met on the schematic |
 | bias_startup | locked | at most 3 | 0 to 0.6651 us (2 values; worst at ff_hot_wcs) | met on the schematic |
 | analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.369 V | met on the schematic |
 | analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.33 V | met on the schematic |
@@ -210,52 +218,54 @@ Commands:
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 85.31 and 18.64; cload=0 iload=0.001: 85.88 and 38.78; cload=0 iload=0.02: 85.58 and 59.03; cload=1e-10 iload=5e-05: 67.6 and 36.35; cload=1e-10 iload=0.001: 84.78 and 19.1; cload=1e-10 iload=0.02: 85.42 and 22.68
-- pass_gate_floor (deg): cload=0 iload=5e-05: 11.75; cload=0 iload=0.001: 29.22; cload=0 iload=0.02: 35.28; cload=1e-10 iload=5e-05: -35.66; cload=1e-10 iload=0.001: 2.419; cload=1e-10 iload=0.02: 24.83
+- phase_margin (deg): cload=0 iload=5e-05: 85.12 and 18.99; cload=0 iload=0.001: 85.7 and 39.12; cload=0 iload=0.02: 85.4 and 59.51; cload=1e-10 iload=5e-05: 67.44 and 36.22; cload=1e-10 iload=0.001: 84.6 and 19.28; cload=1e-10 iload=0.02: 85.24 and 23.08
+- pass_gate_floor (deg): cload=0 iload=5e-05: 11.42; cload=0 iload=0.001: 29.36; cload=0 iload=0.02: 35.61; cload=1e-10 iload=5e-05: -35.32; cload=1e-10 iload=0.001: 2.675; cload=1e-10 iload=0.02: 24.93
 - bias_startup (us): ff_hot_wcs: 0.6651 and 0
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/loop` (exit 1, 37 s)
-- `signoff sim mk/crossings.toml regulate --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/regulate` (exit 0, 56 s)
-- `signoff sim mk/crossings.toml startup --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/startup --at iload=5e-05` (exit 0, 61 s)
-- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/trim_edges --at planted=-0.0155` (exit 0, 42 s)
-- `signoff sim mk/crossings.toml lstep --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/lstep` (exit 0, 37 s)
-- `signoff sim mk/crossings.toml biasup --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/biasup` (exit 0, 15 s)
-- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/cmp_decide` (exit 0, 10 s)
-- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/bias_loop` (exit 0, 4 s)
-- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_wcs -j 1 --out /work/main/build/crossings/ff_hot_wcs/ls_switch` (exit 0, 2 s)
+- `signoff sim mk/crossings.toml loop --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/loop` (exit 1, 67 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/regulate` (exit 0, 66 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/startup --at iload=5e-05` (exit 0, 86 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/trim_edges --schematic --at planted=-0.0155` (exit 0, 51 s, schematics)
+- `signoff sim mk/crossings.toml lstep --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/lstep` (exit 0, 59 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/biasup` (exit 0, 19 s, schematics)
+- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/cmp_decide` (exit 0, 12 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/bias_loop` (exit 0, 6 s, configured netlists)
+- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/ls_switch` (exit 0, 3 s, schematics)
 
 ### Summary
 
-36 runs, 24.4 minutes summed over the runs and an unknown wall time.
+36 runs, 34.3 minutes summed over the runs and 17.2 minutes of wall time with 2 at once.
 Rows missed: ss_cold_1v8 phase_margin; ss_cold_1v8 pass_gate_floor; ff_hot_1v5 phase_margin; ff_hot_1v5 pass_gate_floor; ff_hot_1v5 small_step_ringing; ss_cold_bcs phase_margin; ss_cold_bcs pass_gate_floor; ss_cold_bcs small_step_ringing; ff_hot_wcs phase_margin; ff_hot_wcs pass_gate_floor.
 Rows without a figure (the run failed or was not made): none.
 <!-- end generated: crossings -->
 
 ## What the crossings show
 
-These notes are from the runs at commit 7420c8d, read from the figures above and from the runs' logs.
+These notes are from the runs at commit 782af83, with the core's layout key already in the working tree's
+signoff/zamreg.toml, so the core ran extracted except in trim_edges.
 
 Every block works at all four crossings. The bias starts within 0.8 us, the comparator decides within
-5.9 ns, the level shifters switch within 6.5 ns, and the regulator calibrates and regulates at 1.197 to
-1.200 V, in regulation within 8.5 us of enable.
+5.9 ns, the level shifters switch within 6.5 ns, and the regulator calibrates and regulates at 1.197 V, in
+regulation within 8.6 us of enable.
 
 phase_margin and pass_gate_floor are missed at all four, as at the locked corners, where signoff/pending lists
-both. The worst margin at the pass-gate break is 14.6 deg (ss_cold_1v8, 1 mA, 100 pF) against the 15.8 deg
-that signoff/pending records at ss_cold, and the pass-gate loop still crosses -180 deg with gain left at 50 uA into 100 pF (-34.9 to -37.9
-deg). The break at FB holds 56 deg or more at every point.
+both. The worst margin at the pass-gate break is 14.4 deg (ss_cold_1v8, 1 mA, 100 pF), against the 15.8 deg
+that signoff/pending records at ss_cold, and the pass-gate loop still crosses -180 deg with gain left at
+50 uA into 100 pF (-34.5 to -37.5 deg). The break at FB holds 56 deg or more at every point.
 
 small_step_ringing is missed at ff_hot_1v5 (46.3 %, close to the 45.5 % that signoff/pending records at
-ff_hot) and at ss_cold_bcs (36.9 %), where ss_cold meets it (18.3 % on the same cells, from
-`signoff sim mk/crossings.toml lstep --corner ss_cold`). At ss_cold_bcs the 10 uA step at 50 uA dips VOUT by 2.68 mV at 53 ns, then
-overshoots by 0.99 mV at 150 ns and again by 0.32 mV at 330 ns, a ring of about 5 MHz that has died out
-0.5 us after the step. At ss_cold_1v8 the same step overshoots by 0.47 mV. The loop bench at that point shows
-why: the FB break's unity-gain frequency is 1.73 MHz against 1.22 MHz at ss_cold_1v8, the pass-gate loop
-crosses over at 4.96 MHz, which is the ring, and its phase floor is -37.9 deg. Both fast passives push the
-same way, since the bcs MIM makes Cm1 smaller and the bcs rppd raises the amplifier's bias current (4.23 uA
-against 3.59 uA, from biasup). This is the underdamped inner loop already listed for the ringing and the
-phase margin, and the crossing adds a corner where it is missed. ff_hot_wcs meets the row with 24.8 %.
+ff_hot) and at ss_cold_bcs (37.0 %), where ss_cold meets it (18.5 % with the same netlists, from
+`signoff sim mk/crossings.toml lstep --corner ss_cold`). At ss_cold_bcs the 10 uA step at 50 uA dips VOUT by
+2.68 mV at 53 ns, then overshoots by 0.99 mV at 150 ns and again by 0.33 mV at 330 ns, a ring of about
+5 MHz that stays within 0.13 mV from 0.5 us after the step. At ss_cold_1v8 the same step overshoots by
+0.47 mV (a run with the core's schematic). The loop bench at that point shows why: the FB break's unity-gain
+frequency is 1.72 MHz against 1.22 MHz at ss_cold_1v8, the pass-gate loop crosses over at 4.97 MHz, which is the ring, and its phase floor
+is -37.5 deg. Both fast passives push the same way, since the bcs MIM makes Cm1 smaller and the bcs rppd
+raises the amplifier's bias current (4.23 uA against 3.59 uA, from biasup). This is the underdamped inner
+loop already listed for the ringing and the phase margin, and the crossing adds a corner where it is missed.
+ff_hot_wcs meets the row with 24.8 %.
 
 Two figures come close to their limits. The DAC's reference is lowest at ff_hot_wcs (1.94 uA against 2.30 uA
 at ff_hot_1v5), where -15.5 mV planted trims with the code at its end (31) and leaves 0.72 mV, the largest
@@ -274,7 +284,7 @@ process and rail with 1 mA into 100 pF. Its rows are the project's own, in mk/cr
 specification's limits of 1.5 % on the output and 2 mV on the offset.
 
 <!-- begin generated: drift -->
-This part was written by tools/crossings.py from the runs of `make drift` at commit f6fb051 with these files changed or new: benches/drift_hold.spice, benches/drift_trim.spice, mk/crossings.toml, tools/crossings.py; a re-run rewrites it.
+This part was written by tools/crossings.py from the runs of `make drift` at commit 782af83 with these files changed or new: mk/crossings.toml, signoff/zamreg.toml, tools/crossings.py; a re-run rewrites it.
 
 Typical process at 1.65 V, 8 mV planted on the input pair's feedback-side device, 1 mA into 100 pF. FB - VREF is the input-referred offset in regulation.
 
@@ -287,19 +297,19 @@ Typical process at 1.65 V, 8 mV planted on the input pair's feedback-side device
 
 Commands, in the order they ran (the two calibrations together, then the two holds):
 
-- `signoff sim mk/crossings.toml drift_trim --corner tt -j 1 --out build/drift/trim_cold --at temp=-40 --at planted=0.008` (exit 0, 68 s)
-- `signoff sim mk/crossings.toml drift_trim --corner tt -j 1 --out build/drift/trim_hot --at temp=105 --at planted=0.008` (exit 0, 51 s)
-- `signoff sim mk/crossings.toml drift_hold --corner tt -j 1 --out build/drift/hold_hot --at temp=105 --at planted=0.008 --at code=7` (exit 0, 22 s)
-- `signoff sim mk/crossings.toml drift_hold --corner tt -j 1 --out build/drift/hold_cold --at temp=-40 --at planted=0.008 --at code=8` (exit 0, 36 s)
+- `signoff sim mk/crossings.toml drift_trim --corner tt -j 1 --out build/drift/trim_cold --schematic --at temp=-40 --at planted=0.008` (exit 0, 76 s, schematics)
+- `signoff sim mk/crossings.toml drift_trim --corner tt -j 1 --out build/drift/trim_hot --schematic --at temp=105 --at planted=0.008` (exit 0, 62 s, schematics)
+- `signoff sim mk/crossings.toml drift_hold --corner tt -j 1 --out build/drift/hold_hot --schematic --at temp=105 --at planted=0.008 --at code=7` (exit 0, 26 s, schematics)
+- `signoff sim mk/crossings.toml drift_hold --corner tt -j 1 --out build/drift/hold_cold --schematic --at temp=-40 --at planted=0.008 --at code=8` (exit 0, 42 s, schematics)
 
-The four runs took 1.7 minutes of wall time with 2 at once.
+The four runs took 2.0 minutes of wall time with 2 at once.
 Runs without a figure: none.
 <!-- end generated: drift -->
 
 ## What the drift shows
 
-These notes are from the runs at commit f6fb051. A held code keeps both rows in both directions. Calibrated
-cold and run hot, the offset moves from -0.17 to +0.21 mV and VOUT from 1.1995 to 1.2006 V. Calibrated hot
+These notes are from the runs at commit 782af83, on the schematics. A held code keeps both rows in both
+directions. Calibrated cold and run hot, the offset moves from -0.17 to +0.21 mV and VOUT from 1.1995 to 1.2006 V. Calibrated hot
 and run cold, it moves from -0.72 to -0.86 mV and VOUT from 1.1978 to 1.1974 V. The offset at mid-scale is
 -8.93 mV at -40 C and -8.96 mV at 105 C, the planted 8 mV plus about 1 mV of the amplifier's own.
 
