@@ -3,17 +3,18 @@ SIGNOFF ?= signoff
 CONFIG := signoff/zamreg.toml
 
 .PHONY: typ corners test cal clean
+.DEFAULT_GOAL := typ
 
 -include mk/*.mk
 
-typ: cal
+typ: cal layout
 	$(SIGNOFF) sim $(CONFIG) regulate --corner tt
 
 # every bench at every corner, with the fixed-seed mismatch samples
-corners: cal
+corners: cal layout
 	$(SIGNOFF) run $(CONFIG) -j $(shell nproc)
 
-test: cal
+test: cal layout
 	bash tests/run
 
 clean:

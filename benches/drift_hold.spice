@@ -36,14 +36,17 @@ RT0 T0S T0 10k
 XREG VIN 0 VDDL VREF VOUT EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg
 XLOAD VOUT 0 load iload=1m cload=100p
 
-VPLANT PLANT 0 {planted}
-RPLANT PLANT 0 1meg
+* the planted offset: the reference-side gate of the input pair is held at VREF - planted through 1 S, the
+* same differential input as a threshold shift of +planted on the feedback-side device, and flat in
+* temperature as a mismatch is. It reaches the extracted core by net name (xea_inb); the same current is
+* drawn back out of VREF so that the reference does not move.
+BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
+VPLF PLF xreg.xreg.xcore.xea_inb 0
+FPLANT VREF 0 VPLF 1
 
 .control
-save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0 PLANT
+save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0
 op
-let shift = v(PLANT)
-alter @n.xreg.xreg.xcore.xea.xmp1.nsg13_hv_pmos[delvto] = shift
 
 * the held code
 tran 5n 12u

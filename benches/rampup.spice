@@ -35,20 +35,24 @@ XREG VIN 0 VDDL VREF VOUT EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg
 XCAL VDDL 0 CLK EN AOK CMP CAL EQ CKC T4 T3 T2 T1 T0 READY cal_logic
 XLOAD VOUT 0 load iload=1m cload=100p
 
-VPLANT PLANT 0 {planted}
-RPLANT PLANT 0 1meg
+* the planted offset of scenario 4: the reference-side gate of the input pair is held at VREF - planted
+* through 1 S, the same differential input as a threshold shift of +planted on the feedback-side device. It
+* reaches the extracted core by net name (xea_inb), where a device name does not survive.
+BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
+VPLF PLF xreg.xreg.xcore.xea_inb 0
+* the same current drawn back out of VREF, so that the current through the reference-side switch does not
+* move the reference through RREF
+FPLANT VREF 0 VPLF 1
 VSTOP STOP 0 {stop}
 RSTOP STOP 0 1meg
 VTDIP TDIP 0 {tdip}
 RTDIP TDIP 0 1meg
 
 .control
-save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0 PLANT STOP TDIP
+save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0 STOP TDIP
 op
-let shift = v(PLANT)
 let tstop = v(STOP)
 let tdip = v(TDIP)
-alter @n.xreg.xreg.xcore.xea.xmp1.nsg13_hv_pmos[delvto] = shift
 tran 5n $&tstop
 * output and code around the dip time, from 1 us before it to 10 us after it (each scenario has the
 * window; only scenario 6 dips there while regulating). This comes before the measure named vout,

@@ -20,20 +20,21 @@ XREG VIN 0 VDDL VREF VOUT EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg
 XCAL VDDL 0 CLK EN AOK CMP CAL EQ CKC T4 T3 T2 T1 T0 READY cal_logic
 XLOAD VOUT 0 load iload=1m cload=100p
 
-* the planted offset, carried into the control section by a source
-VPLANT PLANT 0 {planted}
-RPLANT PLANT 0 1meg
+* the planted offset: the reference-side gate of the input pair is held at VREF - planted through 1 S, which
+* gives the pair the same differential input as a threshold shift of +planted on its feedback-side device
+* (positive makes N1 read high). It reaches the extracted core by net name (xea_inb, as the schematic's
+* xea.inb is named once extracted), where a device name does not survive. A plant that missed the net would
+* leave the code off the rails at +-25 mV, which trim_rails_beyond_range catches.
+BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
+VPLF PLF xreg.xreg.xcore.xea_inb 0
+* the same current drawn back out of VREF, so that the current through the reference-side switch does not
+* move the reference through RREF
+FPLANT VREF 0 VPLF 1
 
 .control
-save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0 PLANT
-
-* A threshold shift on the feedback-side device of the pair; positive makes N1 read high.
-op
-let shift = v(PLANT)
-alter @n.xreg.xreg.xcore.xea.xmp1.nsg13_hv_pmos[delvto] = shift
-* Operating point at ss_cold: the op above converges; the transient's own op after the planted shift
-* falls back to a transient op for 2 of 8 planted values. Not yet checked whether that point is a
-* true one. See doc/design-notes.md.
+save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0
+* Operating point at ss_cold: the transient's own op falls back to a transient op for some planted values
+* (doc/design-notes.md, operating points).
 tran 5n 14u
 meas tran fb avg v(xreg.fb) from=12u to=14u
 meas tran vref avg v(VREF) from=12u to=14u

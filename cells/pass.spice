@@ -6,9 +6,11 @@
 XMP VOUT PG VIN VIN sg13_hv_pmos w=4000u l=0.45u ng=200
 
 * divider 2R:R, three equal 40 kOhm units
-XR1 VOUT R12 VSS rppd w=2u l=308u b=0
-XR2 R12 FB VSS rppd w=2u l=308u b=0
-XR3 FB VSS VSS rppd w=2u l=308u b=0
+* 4 um wide: the ratio error at VOUT is 0.95 mV sigma with 2 um units (tt, 8 samples); four times the
+* area halves it, inside the 2 mV at 3 sigma that the output budget gives the divider.
+XR1 VOUT R12 VSS rppd w=4u l=616u b=0
+XR2 R12 FB VSS rppd w=4u l=616u b=0
+XR3 FB VSS VSS rppd w=4u l=616u b=0
 
 * PG pull-up while off or calibrating
 XMI CALB CAL_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

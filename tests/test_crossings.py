@@ -106,9 +106,17 @@ class Commands(unittest.TestCase):
         self.assertEqual(command, ["signoff", "sim", "mk/crossings.toml", "startup", "--corner", "ff_hot_wcs",
                                    "-j", "1", "--out", "build/x", "--at", "iload=5e-05"])
 
-    def test_planting_benches_run_on_schematics(self):
-        self.assertIn("--schematic", crossings.sim_command("trim_edges", "ss_cold_bcs", [], Path("x")))
+    def test_planting_benches_run_extracted(self):
+        # the planting benches reach the extracted core by net name, so nothing falls back to schematics
+        self.assertNotIn("--schematic", crossings.sim_command("trim_edges", "ss_cold_bcs", [], Path("x")))
         self.assertNotIn("--schematic", crossings.sim_command("regulate", "ss_cold_bcs", [], Path("x")))
+        saved = set(crossings.SCHEMATIC_ONLY)
+        try:
+            crossings.SCHEMATIC_ONLY.add("trim_edges")
+            self.assertIn("--schematic", crossings.sim_command("trim_edges", "ss_cold_bcs", [], Path("x")))
+        finally:
+            crossings.SCHEMATIC_ONLY.clear()
+            crossings.SCHEMATIC_ONLY.update(saved)
 
     def test_extracted_blocks_named(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -126,7 +134,7 @@ class Commands(unittest.TestCase):
         self.assertEqual(steps["hold_hot"], ["drift_hold", 105, -40, "trim_cold"])
         self.assertEqual(steps["hold_cold"], ["drift_hold", -40, 105, "trim_hot"])
         command = crossings.drift_command("drift_hold", 105, 0.008, 9, Path("out"))
-        self.assertEqual(command[-7:], ["--schematic", "--at", "temp=105", "--at", "planted=0.008", "--at", "code=9"])
+        self.assertEqual(command[-8:], ["--out", "out", "--at", "temp=105", "--at", "planted=0.008", "--at", "code=9"])
 
 
 class Document(unittest.TestCase):

@@ -30,8 +30,7 @@ BENCHES = [
     ("loop", "loop", [], "its six load points"),
     ("amplifier and regulation", "regulate", [], "10 mA"),
     ("start-up", "startup", ["iload=5e-05"], "50 uA only, the slower of its two loads"),
-    ("trim", "trim_edges", ["planted=-0.0155"], "-15.5 mV planted only, the widest offset inside the range; "
-     "schematics only"),
+    ("trim", "trim_edges", ["planted=-0.0155"], "-15.5 mV planted only, the widest offset inside the range"),
     ("load step", "lstep", [], "one run"),
     ("bias", "biasup", [], "one run"),
     ("comparator", "cmp_decide", [], "one run"),
@@ -39,9 +38,9 @@ BENCHES = [
     ("level shifter", "ls_switch", [], "one run"),
 ]
 
-# Benches that plant an offset by altering a device of the input pair by its schematic name, which an
-# extracted netlist renumbers: these run on the schematics, as signoff's --schematic does.
-SCHEMATIC_ONLY = {"trim_edges", "drift_trim", "drift_hold"}
+# Benches that must run on the schematics, as signoff's --schematic does: none now. The benches that plant
+# an offset hold the pair's reference-side gate by its net name, which the extracted core keeps.
+SCHEMATIC_ONLY = set()
 
 DRIFT_COLD = -40
 DRIFT_HOT = 105

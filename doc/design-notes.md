@@ -41,7 +41,7 @@ no load capacitance, and the phase lies below -180 deg from about 100 kHz to 1 M
 against the load capacitor. The second stage drives PG with only gm4 of about 0.16 mS beside the pass gate's
 4 to 6 pF, so the pole pair of PG and VOUT that the Miller loop closes has a damping near 0.1.
 
-Five structures were tried at the pass-gate break with `build/dev` copies of the core, each over 50 uA,
+Six structures were tried at the pass-gate break with `build/dev` copies of the core, each over 50 uA,
 1 mA and 20 mA with 0 and 100 pF. None kept every met row met, so the compensation is unchanged and the
 phase_margin row is listed with these attempts. Figures are schematic.
 
@@ -67,9 +67,29 @@ phase_margin row is listed with these attempts. Figures are schematic.
    larger gm4, 31 dB and 32.5 deg, while the small-step ringing rose to 62 %. The trade between rail
    rejection and light-load damping stays as long as the damping conductance is tied to VSS.
 
+6. **PMOS damping stage with a clamp on its large-signal current, and a pull-down from N1D.** M4 80/2 at 40
+   uA from VIN, Cm2 5.4 pF with 1 MOhm, Cp 2.9 pF across the pass device, Cm1 4.7 pF, second stage 5 uA with
+   a 1:2 mirror. A 1/10 replica of M4 runs against a sink of 1.15 times its own quiescent share; what
+   overflows is mirrored back onto PG 13 times, so M4's net push into PG stops near its quiescent current
+   when PG falls fast, while the small-signal damping is untouched. A mirror of the amplifier's diode (60/1
+   from N1D, 30 uA) adds a pull-down that grows when N1 falls. Small-signal it is the best so far: at
+   ss_cold and ff_hot, the pass-gate margin is 47.8 deg or more at every point that ran but one, with no
+   pass of -180 deg where the loop has gain, output-impedance Q 0.77 to 1.39, small-step ringing 4.2 % at
+   ss_cold (the other corners did not print it), supply rejection at 100 kHz 31.7 dB at ss_cold and 41.6 dB
+   at ff_hot. It still misses: 38.6 deg at ss_cold, 50 uA, 100 pF; the load step is 73 mV at ss_cold (limit
+   80, where the landed circuit gives 19.5 mV), because at -40 C the bias current falls and the pull-down
+   with it (MN5 gave 37 of its 60 uA in the variant without the N1D pull-down); and ngspice finds no
+   operating point at tt (loop, psr and zout), nor at ss_cold, 20 mA, 0 pF, so the benches could not run.
+   Without the N1D pull-down the ss_cold load step collapsed to 0.16 V (clamp gain 1.0) or reached 88 mV
+   (1.3).
+
 What the attempts show: damping that keeps the rejection must be tied to VIN, and then PG needs a pull-down
 that follows the signal, as strong as the damping stage's large-signal current (a class-AB second stage).
-That is the next design step, before the core is drawn.
+Attempt 6 shows that a clamp on the damping stage's large-signal push does most of that; what is left is a
+pull-down that does not weaken at -40 C (a bias for MN5 that does not fall with the constant-gm current
+at ss_cold), a margin at ss_cold and 50 uA, and a circuit whose operating point ngspice finds unaided.
+The core was drawn with the landed compensation, so that every row simulates an extracted core now; the
+compensation stays a listed miss.
 
 ## Trim
 
@@ -186,3 +206,21 @@ of 8 trim_edges offsets. No run at tt or ff_hot did. What was found, on the sche
 
 Open: the decks carry this note next to their analysis. A robust fix still needs the stepping path
 followed through the bias at -40 C.
+
+**With the core extracted, loop, psr and zout lost their operating point at tt as well.** gmin and source
+stepping failed and the transient fallback itself stopped with 'timestep too small', so the loop bench at
+tt, 50 uA printed nothing. The extracted core is the same circuit: with the schematic's solution as a
+.nodeset, Newton converged at once. It is the stepping path again, now through the core's 51 single-finger
+devices in place of the schematic's multi-finger ones, and removing the extracted capacitances or the
+resistor body's floating node did not change it. Fix: `rshunt=1e12` in the sign-off's ngspice options,
+1 TOhm from every node to ground (1 pA at 1 V, below every device's leakage here), with which source
+stepping converges at tt in loop, psr and zout at every load; the figures at tt moved by no more than the
+extraction moved them (pass-gate margin at 50 uA, 0 pF 18.6 deg against 17.6 on the schematic). At ss_cold
+these benches still reach their point through the fallback, as on the schematic.
+
+**The planted offsets reached a device by its schematic name.** trim_edges, rampup scenario 4 and the two
+drift benches altered the threshold of XMP1 by its instance name, which the extracted core renumbers, so
+the runs stopped with 'no such device'. Fix: the benches hold the pair's reference-side gate at VREF less
+the planted offset through 1 S, on the net xea_inb, which the extracted core keeps, and draw the same
+current back out of VREF. On the schematic at tt the codes found are the same as with the threshold shift
+(8 at +7.9 mV, 31 at -15.5 mV, 0 at +25 mV) and the residues within 0.25 mV of it.
