@@ -43,7 +43,7 @@ results of those runs are in doc/review.md.
    * - R8: a PTAT correction drifts against a flat offset
      - medium
      - flat DAC current with a PTAT tail
-     - make drift (not run yet)
+     - make drift (doc/crossings.md)
    * - R9: the 1.5 % window was budgeted as one number
      - medium
      - split budget; half-step shift of the DAC after the search
@@ -61,8 +61,10 @@ results of those runs are in doc/review.md.
        at 50 uA into 100 pF
      - high
      - not fixed yet. The loop bench now opens the loop at the pass gate too, and the zout bench reads the
-       output impedance's peak. Five compensation attempts are recorded in doc/design-notes.md; none kept
-       the supply rejection met, so the compensation is unchanged and the rows are listed
+       output impedance's peak. Six compensation attempts are recorded in doc/design-notes.md; none kept
+       every met row met (supply rejection, load step, an operating point that ngspice finds), so the
+       compensation is unchanged, the core was drawn with it, and the rows are listed. As no redesigned
+       loop landed, there was no redesign for a fresh reader to review
      - phase_margin (both breaks), pass_gate_floor, output_impedance_q, small_step_ringing
    * - S2: a slowly ramping rail calibrates where the analog side cannot work and keeps the wrong code. The
        run showed it through a false analog-ready flag between 0.75 and 0.93 V of rail rather than through

@@ -212,11 +212,19 @@ stepping failed and the transient fallback itself stopped with 'timestep too sma
 tt, 50 uA printed nothing. The extracted core is the same circuit: with the schematic's solution as a
 .nodeset, Newton converged at once. It is the stepping path again, now through the core's 51 single-finger
 devices in place of the schematic's multi-finger ones, and removing the extracted capacitances or the
-resistor body's floating node did not change it. Fix: `rshunt=1e12` in the sign-off's ngspice options,
-1 TOhm from every node to ground (1 pA at 1 V, below every device's leakage here), with which source
-stepping converges at tt in loop, psr and zout at every load; the figures at tt moved by no more than the
-extraction moved them (pass-gate margin at 50 uA, 0 pF 18.6 deg against 17.6 on the schematic). At ss_cold
+resistor body's floating node did not change it. Fix: `rshunt` in the sign-off's ngspice options, a
+resistor from every node to ground, with which source stepping converges. 1 TOhm (1e12) cured loop, psr and
+zout at tt at every load, with the figures at tt moved by no more than the extraction moved them (pass-gate
+margin at 50 uA, 0 pF 18.6 deg against 17.6 on the schematic); the full run after the divider was widened
+still lost zout at ss_cold, 1 mA, 0 pF, which converges with 100 GOhm (1e11, 10 pA at 1 V, small beside the
+smallest bias current of 2 uA and the 0.15 uA that the rail draws with the logic supply absent; Q 0.63 there with 1e11 and with 1e10 alike), so the options carry 1e11. At ss_cold
 these benches still reach their point through the fallback, as on the schematic.
+
+**The planted pair fault stopped reaching the simulation.** pair_polarity patched cells/ea.spice, but with the
+core extracted every row simulates the layout, so no item went from pass to fail and the faults check failed.
+Fix: the patch now swaps the pair's gates in the schematic and in layout/core.py alike, a slip drawn as it was
+wired, so LVS still matches; signoff rebuilds the copy's layout (build = "make -B layout") and regulate_tt
+reads 0 V at tt.
 
 **The planted offsets reached a device by its schematic name.** trim_edges, rampup scenario 4 and the two
 drift benches altered the threshold of XMP1 by its instance name, which the extracted core renumbers, so
