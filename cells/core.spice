@@ -11,5 +11,5 @@ XCM1 CMV N1 cap_cmim w=40u l=40u
 XMCN VOUT CALB_HV CMV VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMCP VOUT CAL_HV CMV VIN sg13_hv_pmos w=20u l=0.45u ng=4
 
-* wire loads
+* no estimated wire loads: the core is drawn, and its extraction carries them
 .ends core

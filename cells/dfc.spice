@@ -15,5 +15,5 @@ XR4 D8 G4 VSS rppd w=0.5u l=192u b=0
 XM4 PG G4 VSS VSS sg13_hv_nmos w=12u l=1u ng=2
 XCM2 PG G4 cap_cmim w=36u l=36u
 
-* wire loads
+* no estimated wire loads: the core is drawn, and its extraction carries them
 .ends dfc

@@ -27,5 +27,5 @@ XMN2 N1 N1D VSS VSS sg13_hv_nmos w=10u l=1u ng=1
 XMEN N1 EQ_HV N1D VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMEP N1 EQB_HV N1D VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
-* wire loads
+* no estimated wire loads: the core is drawn, and its extraction carries them
 .ends ea

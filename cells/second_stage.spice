@@ -15,5 +15,5 @@ XMP7 D6 IB_SS VIN VIN sg13_hv_pmos w=10u l=2u ng=1
 XMN6 D6 D6 VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 XMN5 PG D6 VSS VSS sg13_hv_nmos w=12u l=1u ng=2
 
-* wire loads
+* no estimated wire loads: the core is drawn, and its extraction carries them
 .ends second_stage

@@ -216,9 +216,13 @@ resistor body's floating node did not change it. Fix: `rshunt` in the sign-off's
 resistor from every node to ground, with which source stepping converges. 1 TOhm (1e12) cured loop, psr and
 zout at tt at every load, with the figures at tt moved by no more than the extraction moved them (pass-gate
 margin at 50 uA, 0 pF 18.6 deg against 17.6 on the schematic); the full run after the divider was widened
-still lost zout at ss_cold, 1 mA, 0 pF, which converges with 100 GOhm (1e11, 10 pA at 1 V, small beside the
-smallest bias current of 2 uA and the 0.15 uA that the rail draws with the logic supply absent; Q 0.63 there with 1e11 and with 1e10 alike), so the options carry 1e11. At ss_cold
-these benches still reach their point through the fallback, as on the schematic.
+still lost zout at ss_cold, 1 mA, 0 pF, which converges with 100 GOhm (1e11); the full run with 1e11 then
+lost psr at tt, 0 pF. With 10 GOhm (1e10, 100 pA at 1 V, small beside the smallest bias current of 2 uA and
+the 0.15 uA that the rail draws with the logic supply absent) all 42 points of loop, psr and zout gave their
+figures at the three corners, many of them through the transient fallback, and the figures agree with the
+1e11 and 1e12 runs where those converged (psr at 100 kHz 41.19 against 41.20 dB, worst pass-gate margin
+18.53 deg in both, pass-gate floor -39.61 against -39.63 deg). The options carry 1e10. This is a numerical
+aid found by trial, not a cure: the stepping path stays fragile, and a changed circuit may need it again.
 
 **The planted pair fault stopped reaching the simulation.** pair_polarity patched cells/ea.spice, but with the
 core extracted every row simulates the layout, so no item went from pass to fail and the faults check failed.
