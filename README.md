@@ -7,9 +7,11 @@ output capacitor from 0 to 100 pF. The loop has three stages with damping-factor
 amplifier's offset by a successive-approximation search on a 5-bit current DAC, read by a clocked
 comparator, and then closes the loop.
 
-This is the first cut: every block is transistors on the kit's hv devices, simulated as schematics with
-estimated wire loads. Nothing is drawn yet, and the model, the logic's own bench and flow and the
-datasheet are still to come (see signoff/pending).
+The core (amplifier with its input mux and equaliser, second stage, damping stage, Cm1 with its cut switch,
+Cm2) is drawn from the kit's PCells by layout/core.py, DRC-clean and LVS-matched, and every row below simulates
+its extracted netlist. The other blocks (bias, pass device and divider, trim DAC, comparator, level shifters)
+are simulated as schematics. The loop's compensation still misses its phase margin at the pass gate, and the
+model, the logic's own bench and flow and the datasheet are still to come (see signoff/pending).
 
 ## Block diagram
 
@@ -42,62 +44,78 @@ datasheet are still to come (see signoff/pending).
 
 ## Results
 
-All figures are from the `signoff run signoff/zamreg.toml` that `.ci/run` made on a clean clone
-(configuration signoff/zamreg.toml, kind models), taken from that run's spec/table.md, except the rail-dip
-rows, which come from `signoff sim signoff/zamreg.toml rampup --corner ss_cold,tt,ff_hot --at scenario=6`.
-Every figure is from the **schematic** with estimated wire loads: no block is drawn or extracted yet, and the
-model does not exist. Worst value over the corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot
-(1.8 V, 105 C), and over the fixed-seed mismatch samples where the row has them.
+All figures are from the `signoff run signoff/zamreg.toml` and `signoff run signoff/core.toml` that `.ci/run`
+made on a clean clone at commit 1370c08, taken from those runs' spec/table.md. **Extracted** means the core
+ran as its Magic extraction (capacitance only) from the drawn layout, with the other blocks as schematics.
+Worst value over the corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the
+fixed-seed mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output after enable and trim, 10 mA | 1.182 to 1.218 V | 1.1973 V | ff_hot | met, schematic |
-| Lowest output after trim, 50 uA to 20 mA, 8 samples | at least 1.182 V | 1.1964 V | ff_hot sample 5 | met, schematic |
-| Highest output after trim, 50 uA to 20 mA, 8 samples | at most 1.218 V | 1.2005 V | ss_cold sample 4 | met, schematic |
-| Output within 0.75 % (stretch) | 1.191 to 1.209 V | 1.1964 to 1.2005 V | | met, schematic |
-| Input-referred offset after trim, 16 samples | at most 2 mV | 0.90 mV | tt sample 7 | met, schematic |
-| Offset before trim, mid-scale code (printed) | none | 5.25 mV | tt sample 1 | measured, schematic |
-| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 15.8 deg (pass gate; 56.6 deg at FB) | ss_cold, 1 mA, 100 pF | **missed**, schematic (signoff/pending) |
-| Supply rejection at DC, 10 mA | at least 50 dB | 68.9 dB | ss_cold | met, schematic |
-| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 41.3 dB | ss_cold | met, schematic |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.7 dB | ss_cold | missed, schematic |
-| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 19.5 mV | ss_cold | met, schematic |
-| Start-up from enable to within 1 %, calibration included | at most 20 us | 8.8 us | ss_cold, 50 uA | met, schematic |
-| Bias start-up to within 5 % | at most 3 us | 1.01 us | ss_cold | met, schematic |
-| Quiescent current, clock stopped | at most 130 uA | 97.8 uA | tt | met, schematic |
+| Output after enable and trim, 10 mA | 1.182 to 1.218 V | 1.1973 V | ff_hot | met, extracted |
+| Lowest output after trim, 50 uA to 20 mA, 8 samples | at least 1.182 V | 1.1961 V | ff_hot sample 3 | met, extracted |
+| Highest output after trim, 50 uA to 20 mA, 8 samples | at most 1.218 V | 1.2000 V | tt sample 4 | met, extracted |
+| Output within 0.75 % (stretch) | 1.191 to 1.209 V | 1.1961 to 1.2000 V | | met, extracted |
+| Input-referred offset after trim, 16 samples | at most 2 mV | 0.77 mV | tt sample 2 | met, extracted |
+| Offset before trim, mid-scale code (printed) | none | 6.21 mV | tt, 16 samples | measured, extracted |
+| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 18.5 deg (pass gate; 51.1 deg at FB) | ss_cold, 1 mA, 100 pF | **missed**, extracted (signoff/pending) |
+| Supply rejection at DC, 10 mA | at least 50 dB | 68.8 dB | ss_cold | met, extracted |
+| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 41.2 dB | ss_cold | met, extracted |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.4 dB | ss_cold | missed, extracted |
+| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 19.7 mV | ff_hot | met, extracted |
+| Start-up from enable to within 1 %, calibration included | at most 20 us | 8.78 us | ss_cold, 50 uA | met, extracted |
+| Bias start-up to within 5 % | at most 3 us | 1.01 us | ss_cold | met, extracted |
+| Quiescent current, clock stopped | at most 130 uA | 97.8 uA | tt | met, extracted |
+| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 69.8 dB | ff_hot, 50 uA | met, extracted |
+| Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 194 x 63 um | | SIGNOFF PASS |
 | Model rows, logic bench, reset test and flow | | | | not built yet (signoff/pending) |
 
 The loop's compensation is not finished. Opened at the pass gate, the one node that every loop passes, the
-loop has 15.8 to 18.3 deg of margin at 1 mA into 100 pF and is conditionally stable at 50 uA into 100 pF; the
-output impedance peaks with a Q of up to 3.6. Five redesigns were tried (doc/design-notes.md); the best held
-47 deg everywhere but lost the supply rejection at 100 kHz, so none landed.
+loop has 18.5 to 22.0 deg of margin at 1 mA into 100 pF and is conditionally stable at 50 uA into 100 pF; the output
+impedance peaks with a Q of up to 3.1. Six redesigns were tried (doc/design-notes.md); the best held 47 deg
+everywhere but lost the supply rejection at 100 kHz, and the latest kept the rejection but lost most of the
+load-step margin at -40 C, so none landed.
 
-The project's own rows (review findings and block checks) are in the same run's table. Missed on the
-schematic and listed: small_step_ringing (45.5 % at ff_hot against 25 %), pass_gate_floor (-39.2 deg at tt,
-50 uA, 100 pF against 10 deg), output_impedance_q (3.6 at ss_cold, 1 mA, 100 pF against 1.2), and
-rail_dip_output_low and _high (1.1519 and 1.2445 V at ss_cold during a 100 mV rail dip with 50 ns edges; the
-trim code is kept). All other own rows are met, among them the analog-ready flag below 1.25 V of rail (17 uV
-at most) and the bias's flipped follower (58.4 deg or more). The verdict of that run is SIGNOFF OPEN:
-everything that failed is on signoff/pending. Only SIGNOFF PASS is signed off.
+The project's own rows (review findings and block checks) are in the same run's table. Missed and listed:
+small_step_ringing (51.2 % at ff_hot against 25 %), pass_gate_floor (-39.6 deg at tt, 50 uA, 100 pF
+against 10 deg), output_impedance_q (3.1 at ss_cold, 1 mA, 100 pF against 1.2), and rail_dip_output_low and
+_high (1.1537 and 1.2479 V at ss_cold during a 100 mV rail dip with 50 ns edges; the trim code is kept). All
+other own rows are met, among them the trim against planted offsets of +-15.5 mV (residue 0.89 mV at most) and the analog-ready flag below 1.25 V of rail. The core's own configuration
+(signoff/core.toml) gives SIGNOFF PASS: DRC clean, LVS matched, its gain from FB to PG 69.8 dB or more
+against 50 dB, and its planted layout fault caught. The verdict of the zamreg run is SIGNOFF OPEN: everything
+that failed is on signoff/pending. Only SIGNOFF PASS is signed off.
+
+make crossings and make drift (outside CI) are recorded in doc/crossings.md: every block works at the four
+crossings of the ranges; small_step_ringing is also missed at three of them, and a code trimmed at -40 C holds
+at 105 C and back.
+
+![core layout](doc/core_layout.png)
+
+The layout picture is made by `make layout-plot` from the GDS that `make layout` writes.
 
 ## Set-up and commands
 
-The machine needs ngspice 45, Verilator, the IHP SG13G2 kit under PDK_ROOT and the sign-off command
-`signoff`, which this project uses as its sign-off tool. Its last line is the verdict, and only SIGNOFF
-PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The machine needs ngspice 45, Verilator, KLayout's Python module, the IHP SG13G2 kit under PDK_ROOT and the
+sign-off command `signoff`, which this project uses as its sign-off tool. Its last line is the verdict, and
+only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make typ     # builds the logic library and runs the regulator at typical (regulate bench)
-    make test    # builds, runs the Python tests and signoff run on every configuration in signoff/
-    make corners # every bench at every corner with the mismatch samples (the whole signoff run)
+    make typ       # builds the logic library and the core's layout, runs the regulator at typical (regulate)
+    make test      # builds, runs the Python tests and signoff run on every configuration in signoff/
+    make corners   # every bench at every corner with the mismatch samples (the whole zamreg signoff run)
+    make layout    # draws the core into build/gds/core.gds (layout/core.py); make layout-plot draws the PNG
+    make crossings # outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
+    make drift     # outside CI: trim at -40 C, hold the code at 105 C, and back (doc/crossings.md)
 
 `python3 layout/rules.py GDS` measures two of the kit's layout rules on a GDS, the tie distance of LU.b and
-the spacing beside wide metal; it has its own tests and waits for the drawn core. `make cal` builds the d_cosim library of the calibration logic from source into build/cal. CI runs
-`.ci/run`, which installs what is missing and calls `make test`.
+the spacing beside wide metal; on build/gds/core.gds the worst N+ to tie distance is 5.75 um against 20 um,
+with no wide-metal spacing violation. `make cal` builds the d_cosim library of the calibration logic from
+source into build/cal. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Documents
 
 - doc/design-notes.md: design failures met on the way, with cause and fix
 - doc/review.md: the review findings and the runs that show them
 - doc/design_review.rst: the plan's review cases, their severity, fix and covering test
+- doc/crossings.md: make crossings and make drift, their figures and what they show
 - signoff/README.md: run counts and times of the sign-off
 - signoff/pending: every row, cell and fault that is not met or not built yet

@@ -223,6 +223,9 @@ figures at the three corners, many of them through the transient fallback, and t
 1e11 and 1e12 runs where those converged (psr at 100 kHz 41.19 against 41.20 dB, worst pass-gate margin
 18.53 deg in both, pass-gate floor -39.61 against -39.63 deg). The options carry 1e10. This is a numerical
 aid found by trial, not a cure: the stepping path stays fragile, and a changed circuit may need it again.
+The shunt shows in the smallest currents, on the safe side: the rail current with the logic supply absent
+(vddl_off) read 0.26 uA at ff_hot against 0.15 uA before (limit 1 uA), and the quiescent current 97.84 uA
+against 97.76 uA.
 
 **The planted pair fault stopped reaching the simulation.** pair_polarity patched cells/ea.spice, but with the
 core extracted every row simulates the layout, so no item went from pass to fail and the faults check failed.

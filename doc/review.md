@@ -2,25 +2,26 @@
 
 The plan was reviewed twice before any circuit existed: findings R1 to R11 in the first round, and two cases
 in a second round (S1, S2). doc/design_review.rst keeps the cases with their severity and fix; this table
-says which run shows each one and what it gave. Every figure is from `signoff run signoff/zamreg.toml` on the
-schematic (no block is extracted yet), unless a row says otherwise.
+says which run shows each one and what it gave. Every figure is from `signoff run signoff/zamreg.toml` in
+`.ci/run` on a clean clone at commit 1370c08, with the core extracted from its drawn layout and the other
+blocks as schematics, unless a row says otherwise.
 
 | finding | run or test | result |
 |---|---|---|
-| R1 phase margin at light load | loop bench, every corner, 50 uA to 20 mA, 0 and 100 pF; it prints ugf_hz and f180_hz (the phase crossover, which sits at the non-dominant pair) beside pm_deg | worst 56.6 deg at ff_hot, 50 uA, 100 pF, with the unity-gain frequency at 1.86 MHz and the phase crossover at 4.3 MHz; 8.9 dB of gain margin there |
-| R2 Cm1 cut switch at ss_cold | the switch is a transmission gate at the VOUT plate (cells/core.spice), inside every loop run; loop at ss_cold | 76.6 deg at ss_cold, 50 uA, 100 pF. The switch's resistance is not printed by a bench of its own yet: not run |
-| R3 VOUT driven negative during calibration | every calibrating bench loads VOUT with benches/load.spice; startup prints vout_min_cal_v (own row vout_during_calibration) | lowest -0.15 mV at tt, 20 mA (limit -0.1 V) |
-| R4 comparator input type | cmp_decide, PMOS-input StrongARM, +-5 mV in both orders from 1 MOhm sources, at ss_cold and ff_hot (own row comparator_decides) | correct in every strobe; slowest decision 6.2 ns at ss_cold. The comparator's own offset over mismatch is about 4.3 mV sigma (hand run, 8 samples), which the amplifier's gain divides |
-| R5 search started before the analog side is up | rampup: 10 us and 100 us rail ramps with enable high, a 1 us dip to 1.0 V during the search and after it (own rows rail_ramp_output, rail_ramp_offset); the logic's test for late and falling aok (tests/test_cal_cosim.py) | output 1.1975 to 1.2003 V and offset at most 0.85 mV in all cases at every corner. The 100 us ramp first failed (code 31) because AOK_L reads high between 0.75 and 0.93 V of rail; the logic now restarts on any fall of aok, which fixed it. The false high itself remains in the bias |
-| R6 level shifters with VDDL absent | vddl_off: rail at {vdd}, VDDL at 0, controls floating (own rows) | rail current at most 0.15 uA (ff_hot), VOUT at most 3 mV |
-| R7 settling memory in the search | trim_edges: planted pair offsets of -15.5 to +15.2 mV and +-25 mV at ss_cold and ff_hot (own rows trim_residue_at_edges, trim_rails_beyond_range) | residue at most 0.78 mV; beyond the range the code rails at 0 or 31 |
-| R8 trim drift with temperature | make drift | not run yet: listed in signoff/pending |
-| R9 output budget | regulate prints fb_minus_vref_mv; trim prints divider_error_mv per sample | output within 1.1964 to 1.2009 V over 24 samples and three corners; divider ratio error about 0.95 mV sigma at VOUT (tt, 8 samples), above the 2 mV 3-sigma budget |
-| R10 inner Miller loop | lstep: a 10 uA step at 50 uA into 100 pF, ring_pct (own row small_step_ringing), from `signoff sim signoff/zamreg.toml lstep --corner tt,ss_cold,ff_hot` | missed: the overshoot after the first dip is 45.5 % of the dip at ff_hot and 28.9 % at tt (19.0 % at ss_cold), against the row's 25 %; listed in signoff/pending. An earlier window that began 1 us after the step missed the overshoot and read 1.7 % |
-| R11 CI time | signoff/README.md | 82 CPU-minutes, 11 min 21 s on 8 cores |
-| R12 loop seen at the pass gate | loop opens the loop at FB and at the pass gate and prints pm_deg and the UGF of each, and pg_floor_deg (own row pass_gate_floor); zout prints the output impedance's peak and its Q against VOUT's own capacitance (own row output_impedance_q); `signoff sim signoff/zamreg.toml loop --corner tt,ss_cold,ff_hot`, likewise zout | missed with the landed compensation: pass-gate margin 15.8 deg at ss_cold, 1 mA, 100 pF (FB break 56.6 deg or more); the pass-gate loop passes -180 deg with gain left at 50 uA into 100 pF at every corner (-39.2 deg at tt); Q of the output impedance 3.6 at ss_cold, 1 mA, 100 pF (357 Ohm at 15.8 MHz). Five recorded attempts in doc/design-notes.md; the best held 47.0 deg at every point but lost the supply rejection at 100 kHz (17 dB). Listed in signoff/pending |
-| S1 supply rejection at 100 kHz with a current-sink load | psr with the 10 mA compliant sink of benches/load.spice, fixed tail | 41.3 dB worst (ss_cold); the loop gain is about 22 dB there, and PG follows the rail through the second stage's PMOS mirror, so the pass device's gate-source ripple is 27 dB below the rail's (hand run at ss_cold) |
-| S2 calibration on a slow rail | rampup scenario 4: rail held 20 mV above the analog-ready threshold through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.12 mV at ss_cold (0.05 mV at tt); the 100 us ramp result is under R5 |
+| R1 phase margin at light load | loop bench, every corner, 50 uA to 20 mA, 0 and 100 pF; it prints the unity-gain frequency of each break beside pm_deg | at the FB break worst 51.1 deg at ff_hot, 50 uA, 100 pF; at the pass gate see R12 |
+| R2 Cm1 cut switch at ss_cold | the switch is a transmission gate at the VOUT plate (cells/core.spice), inside every loop run; loop at ss_cold | 72.3 deg at the FB break at ss_cold, 50 uA, 100 pF. The switch's resistance is not printed by a bench of its own yet: not run |
+| R3 VOUT driven negative during calibration | every calibrating bench loads VOUT with benches/load.spice; startup prints vout_min_cal_v (own row vout_during_calibration) | lowest -0.13 mV at ss_cold, 20 mA (limit -0.1 V) |
+| R4 comparator input type | cmp_decide, PMOS-input StrongARM, +-5 mV in both orders from 1 MOhm sources, at ss_cold and ff_hot (own row comparator_decides) | correct in every strobe; slowest decision 6.24 ns at ss_cold. The comparator's own offset over mismatch is about 4.3 mV sigma (hand run, 8 samples), which the amplifier's gain divides |
+| R5 search started before the analog side is up | rampup: 10 us and 100 us rail ramps with enable high, a 1 us dip to 1.0 V during the search and after it (own rows rail_ramp_output, rail_ramp_offset); the logic's test for late and falling aok (tests/test_cal_cosim.py) | output 1.1974 to 1.2007 V and offset at most 0.87 mV in all cases at every corner. The 100 us ramp first failed (code 31) because AOK_L reads high between 0.75 and 0.93 V of rail; the logic now restarts on any fall of aok, which fixed it. The false high itself remains in the bias |
+| R6 level shifters with VDDL absent | vddl_off: rail at {vdd}, VDDL at 0, controls floating (own rows) | rail current at most 0.26 uA (ff_hot), VOUT at most 3 mV. The 10 GOhm node shunt of the sign-off's options adds about 0.11 uA of it: 0.15 uA before it was added |
+| R7 settling memory in the search | trim_edges: planted pair offsets of -15.5 to +15.2 mV and +-25 mV at ss_cold and ff_hot (own rows trim_residue_at_edges, trim_rails_beyond_range) | residue at most 0.89 mV; beyond the range the code rails at 0 or 31. The offset is planted on the pair's reference-side gate, by net name, since the extracted core renumbers its devices |
+| R8 trim drift with temperature | `make drift` (doc/crossings.md): trim at -40 C, hold the code at 105 C, and the reverse; typical process, 8 mV planted, 1 mA into 100 pF, at commit da91e66 | both calibrations find code 8; offset -0.74 mV at -40 C and -0.62 mV at 105 C with the code held, VOUT 1.198 V at both; the DAC's step from mid-scale is about 1 mV at both ends. Only +8 mV at the typical process was run |
+| R9 output budget | regulate prints fb_minus_vref_mv; trim prints divider_error_mv per sample | output within 1.1961 to 1.2000 V over 24 samples and three corners; divider ratio error 0.30 mV sigma at VOUT (tt, 8 samples, `signoff sim signoff/zamreg.toml trim --corner tt` at da91e66) after the divider's units were made four times larger, inside the 2 mV 3-sigma budget (it was 0.95 mV) |
+| R10 inner Miller loop | lstep: a 10 uA step at 50 uA into 100 pF, ring_pct (own row small_step_ringing), from `signoff sim signoff/zamreg.toml lstep --corner tt,ss_cold,ff_hot` | missed: the overshoot after the first dip is 51.2 % of the dip at ff_hot and 32.4 % at tt (19.3 % at ss_cold), against the row's 25 %; listed in signoff/pending. An earlier window that began 1 us after the step missed the overshoot and read 1.7 % |
+| R11 CI time | signoff/README.md | 124 CPU-minutes of simulation, 17 min 59 s of wall time for the whole of .ci/run on 8 cores |
+| R12 loop seen at the pass gate | loop opens the loop at FB and at the pass gate and prints pm_deg and the UGF of each, and pg_floor_deg (own row pass_gate_floor); zout prints the output impedance's peak and its Q against VOUT's own capacitance (own row output_impedance_q) | missed with the landed compensation, core extracted: pass-gate margin 18.5 deg at ss_cold, 1 mA, 100 pF (FB break 51.1 deg or more); the pass-gate loop passes -180 deg with gain left at 50 uA into 100 pF at every corner (-39.6 deg at tt); Q of the output impedance 3.1 at ss_cold, 1 mA, 100 pF (307 Ohm at 15.8 MHz). Six recorded attempts in doc/design-notes.md; the best held 47.0 deg at every point but lost the supply rejection at 100 kHz (17 dB). Listed in signoff/pending |
+| S1 supply rejection at 100 kHz with a current-sink load | psr with the 10 mA compliant sink of benches/load.spice, fixed tail | 41.2 dB worst (ss_cold); the loop gain is about 22 dB there, and PG follows the rail through the second stage's PMOS mirror, so the pass device's gate-source ripple is 27 dB below the rail's (hand run at ss_cold) |
+| S2 calibration on a slow rail | rampup scenario 4: rail held 20 mV above the analog-ready threshold through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.03 mV at ss_cold (0.19 mV at tt, 0.22 mV at ff_hot); the 100 us ramp result is under R5 |
 
 The cases that the review of the landed circuit added beside R12:
 
@@ -28,13 +29,15 @@ The cases that the review of the landed circuit added beside R12:
 |---|---|---|
 | AOK_L low at every rail below its threshold | aok_low: four bias copies on a 100 us ramp from 0 to {vdd} and back (enable tied to the rail, held at VDDL, and through the top's level shifter) and a 10 us ramp; own row analog_ready_low_rail (at most 0.1 V below 1.25 V of rail) | met: at most 17 uV at every corner (it was 1.24 V at tt and 1.14 V at ss_cold) |
 | stability of the bias's flipped follower and core loop | bias_loop: double injection at the follower's gate and at the core's K-side gates, and a 20 nA step; own rows bias_follower_margin, bias_follower_step, bias_core_loop_margin | follower 58.4 deg or more and 13.7 % overshoot or less (it was 27.5 deg and 47 %); the constant-gm loop's gain is about 0.35, 8.9 dB or more below 1 |
-| rail dip of 100 mV for 0.5 us after ready | rampup scenario 6: 10 us ramp, calibration, then a 100 mV dip with 50 ns edges at 1 mA into 100 pF; own rows rail_dip_output_low, rail_dip_output_high, rail_dip_code_kept (`signoff sim signoff/zamreg.toml rampup --corner ss_cold,tt,ff_hot --at scenario=6`) | the code is kept at every corner; VOUT leaves the window, 1.1519 to 1.2445 V at ss_cold, because the loop rejects the rail's 50 ns edges by 10 dB or less; listed |
-| true operating points | not done: five calibrating benches still reach theirs through the transient fallback | listed |
-| divider ratio error | not changed | 0.95 mV sigma at VOUT; listed |
-| crossings and drift | make crossings and make drift are not written | listed |
+| rail dip of 100 mV for 0.5 us after ready | rampup scenario 6: 10 us ramp, calibration, then a 100 mV dip with 50 ns edges at 1 mA into 100 pF; own rows rail_dip_output_low, rail_dip_output_high, rail_dip_code_kept (`signoff sim signoff/zamreg.toml rampup --corner ss_cold,tt,ff_hot --at scenario=6`) | the code is kept at every corner; VOUT leaves the window, 1.1537 to 1.2479 V at ss_cold, because the loop rejects the rail's 50 ns edges by 10 dB or less; listed |
+| true operating points | every bench at every corner in the full run; signoff notes each bench whose point came through the transient fallback | with the core extracted, loop, psr and zout found no point at tt until a 10 GOhm shunt on every node (rshunt=1e10) was added; with it every point gives its figures, but loop, psr and zout at tt and ss_cold, and lstep, trim and trim_edges at ss_cold, still come through the fallback. Where checked (psr, loop at ss_cold) that point is a true one; the cause, the stepping path through the bias, is not found. Each deck says so beside its analysis; listed |
+| divider ratio error | trim, divider_error_mv per sample | 0.30 mV sigma at VOUT with units of 4 by 616 um (was 0.95 mV with 2 by 308 um); met, see R9 |
+| crossings and drift | `make crossings` and `make drift` at commit da91e66, core extracted (doc/crossings.md) | every block works at the four crossings (ss at -40 C and 1.8 V, ff at 105 C and 1.5 V, ss with bcs passives, ff with wcs passives); small_step_ringing is also missed at three of them (52.3 % at ff_hot_1v5), phase_margin and pass_gate_floor at all four; drift under R8 |
+| start-up at 50 uA without a limit cycle when Cm1 reconnects | startup at 50 uA into 100 pF, every corner (row startup), and a scratch copy of the bench that also measured VOUT's swing from 5 us after ready to 30 us (run with rshunt=1e11, at a54952e) | settles within 1 % in 8.8 us or less; after ready VOUT rings for about 1.5 us (peaks of 1.217 to 1.247 V) and then stays still, with no swing of 0.1 mV or more at any corner: no limit cycle |
+| the core drawn | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the core's own row core_gain and the planted layout fault; `python3 layout/rules.py build/gds/core.gds` | SIGNOFF PASS; 194 by 63 um; gain from FB to PG 69.8 dB or more against 50 dB; LU.b worst 5.75 um against 20 um, no wide-metal spacing violation; the dropped via on R4 fails LVS |
 
 
-- The inner loop is underdamped at every load (R12 above): 15.8 deg at the pass gate at ss_cold, 1 mA,
+- The inner loop is underdamped at every load (R12 above): 18.5 deg at the pass gate at ss_cold, 1 mA,
   100 pF, and it rings after a small fast load step at 50 uA into 100 pF (R10).
 
 - The N1-N1D equaliser is below threshold at ss_cold; the two settle clocks carry the reset (R7 rows pass).
