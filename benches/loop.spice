@@ -26,10 +26,10 @@ XLOAD VOUT 0 load iload={iload} cload={cload}
 
 .control
 save FB FBA PGC PGP VOUT vpfb#branch vppg#branch
-* Operating point at ss_cold: ngspice's gmin and source stepping fail and a transient op stands in
-* (signoff notes it). The point it reaches is a true one: from it, Newton converges at once with no
-* stepping (checked for psr at 10 mA and loop at 50 uA). The same deck converges at -35 C; a gmin step
-* of 2 in place of 10 cures some loads and breaks others, so no option is set. See doc/design-notes.md.
+* Operating point: ngspice's gmin and source stepping fail at ss_cold, and with the core extracted at tt
+* too, and a transient op stands in (signoff notes it). Where checked (psr at 10 mA and loop at 50 uA,
+* ss_cold) that point is a true one: from it, Newton converges at once. Without the 10 GOhm node shunt in
+* the sign-off's options not even the fallback found a point at tt. See doc/design-notes.md.
 op
 
 * Middlebrook's combination of voltage and current injection, and a phase taken into (-270, 90] deg

@@ -24,9 +24,8 @@ XLOAD VOUT 0 PROGRAM load_step cload={cload}
 .control
 save VOUT
 * Operating point at ss_cold: ngspice's gmin and source stepping fail and a transient op stands in
-* (signoff notes it). The point it reaches is a true one: from it, Newton converges at once with no
-* stepping (checked for psr at 10 mA and loop at 50 uA). The same deck converges at -35 C; a gmin step
-* of 2 in place of 10 cures some loads and breaks others, so no option is set. See doc/design-notes.md.
+* (signoff notes it). The point it reaches is a true one where checked (psr at 10 mA and loop at 50 uA).
+* See doc/design-notes.md, operating points.
 tran 5n 60u
 meas tran before avg v(VOUT) from=18u to=20u
 meas tran low min v(VOUT) from=20u to=30u

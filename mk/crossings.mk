@@ -9,10 +9,10 @@ PYTHON ?= python3
 
 .PHONY: crossings drift
 
-crossings: cal
+crossings: cal layout
 	$(PYTHON) tools/crossings.py crossings --jobs $(CROSSINGS_JOBS)
 
-drift: cal
+drift: cal layout
 	$(PYTHON) tools/crossings.py drift --jobs $(CROSSINGS_JOBS)
 
 .DEFAULT_GOAL := $(crossings_goal)
