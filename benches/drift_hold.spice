@@ -1,6 +1,7 @@
 * zamreg drift_hold: a given trim code held on the DAC at this temperature, against a planted pair offset
 .include ../cells/zamreg.spice
 .include load.spice
+.include plant.spice
 .param planted=0.008 code=16
 
 * code bits, MSB first
@@ -36,13 +37,8 @@ RT0 T0S T0 10k
 XREG VIN 0 VDDL VREF VOUT EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg
 XLOAD VOUT 0 load iload=1m cload=100p
 
-* the planted offset: the reference-side gate of the input pair is held at VREF - planted through 1 S, the
-* same differential input as a threshold shift of +planted on the feedback-side device, and flat in
-* temperature as a mismatch is. It reaches the extracted core by net name (xea_inb); the same current is
-* drawn back out of VREF so that the reference does not move.
-BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
-VPLF PLF xreg.xreg.xcore.xea_inb 0
-FPLANT VREF 0 VPLF 1
+* the planted offset (benches/plant.spice)
+XPLANT VREF xreg.xreg.xcore.xea_inb planted_offset planted={planted}
 
 .control
 save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0

@@ -2,6 +2,7 @@
 .include ../cells/zamreg.spice
 .include cal_logic.spice
 .include load.spice
+.include plant.spice
 .param planted=0.008
 
 * supplies and reference
@@ -20,13 +21,8 @@ XREG VIN 0 VDDL VREF VOUT EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg
 XCAL VDDL 0 CLK EN AOK CMP CAL EQ CKC T4 T3 T2 T1 T0 READY cal_logic
 XLOAD VOUT 0 load iload=1m cload=100p
 
-* the planted offset: the reference-side gate of the input pair is held at VREF - planted through 1 S, the
-* same differential input as a threshold shift of +planted on the feedback-side device, and flat in
-* temperature as a mismatch is. It reaches the extracted core by net name (xea_inb); the same current is
-* drawn back out of VREF so that the reference does not move.
-BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
-VPLF PLF xreg.xreg.xcore.xea_inb 0
-FPLANT VREF 0 VPLF 1
+* the planted offset (benches/plant.spice)
+XPLANT VREF xreg.xreg.xcore.xea_inb planted_offset planted={planted}
 
 .control
 save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0

@@ -2,6 +2,7 @@
 .include ../cells/zamreg.spice
 .include cal_logic.spice
 .include load.spice
+.include plant.spice
 .param scenario=1
 
 * scenario 1: 10 us ramp; 2: 10 us ramp and a 1 us dip to 1.0 V in the middle of the search;
@@ -35,14 +36,8 @@ XREG VIN 0 VDDL VREF VOUT EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg
 XCAL VDDL 0 CLK EN AOK CMP CAL EQ CKC T4 T3 T2 T1 T0 READY cal_logic
 XLOAD VOUT 0 load iload=1m cload=100p
 
-* the planted offset of scenario 4: the reference-side gate of the input pair is held at VREF - planted
-* through 1 S, the same differential input as a threshold shift of +planted on the feedback-side device. It
-* reaches the extracted core by net name (xea_inb), where a device name does not survive.
-BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
-VPLF PLF xreg.xreg.xcore.xea_inb 0
-* the same current drawn back out of VREF, so that the current through the reference-side switch does not
-* move the reference through RREF
-FPLANT VREF 0 VPLF 1
+* the planted offset of scenario 4 (benches/plant.spice)
+XPLANT VREF xreg.xreg.xcore.xea_inb planted_offset planted={planted}
 VSTOP STOP 0 {stop}
 RSTOP STOP 0 1meg
 VTDIP TDIP 0 {tdip}

@@ -2,6 +2,7 @@
 .include ../cells/zamreg.spice
 .include cal_logic.spice
 .include load.spice
+.include plant.spice
 .param planted=0
 
 * supplies and reference
@@ -20,16 +21,9 @@ XREG VIN 0 VDDL VREF VOUT EN CAL EQ CKC T4 T3 T2 T1 T0 AOK CMP zamreg
 XCAL VDDL 0 CLK EN AOK CMP CAL EQ CKC T4 T3 T2 T1 T0 READY cal_logic
 XLOAD VOUT 0 load iload=1m cload=100p
 
-* the planted offset: the reference-side gate of the input pair is held at VREF - planted through 1 S, which
-* gives the pair the same differential input as a threshold shift of +planted on its feedback-side device
-* (positive makes N1 read high). It reaches the extracted core by net name (xea_inb, as the schematic's
-* xea.inb is named once extracted), where a device name does not survive. A plant that missed the net would
-* leave the code off the rails at +-25 mV, which trim_rails_beyond_range catches.
-BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
-VPLF PLF xreg.xreg.xcore.xea_inb 0
-* the same current drawn back out of VREF, so that the current through the reference-side switch does not
-* move the reference through RREF
-FPLANT VREF 0 VPLF 1
+* the planted offset (benches/plant.spice); a plant that missed the net would leave the code off the rails at
+* +-25 mV, which trim_rails_beyond_range catches
+XPLANT VREF xreg.xreg.xcore.xea_inb planted_offset planted={planted}
 
 .control
 save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0
