@@ -45,7 +45,8 @@ model, the logic's own bench and flow and the datasheet are still to come (see s
 ## Results
 
 All figures are from the `signoff run signoff/zamreg.toml` and `signoff run signoff/core.toml` that `.ci/run`
-made on a clean clone at commit 1370c08, taken from those runs' spec/table.md. **Extracted** means the core
+made on a clean clone at commit 1370c08, taken from those runs' spec/table.md; the runs at 69602e4 and
+6d74c99 gave the same table. **Extracted** means the core
 ran as its Magic extraction (capacitance only) from the drawn layout, with the other blocks as schematics.
 Worst value over the corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the
 fixed-seed mismatch samples where the row has them.

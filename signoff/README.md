@@ -13,7 +13,8 @@ all of it (the tests, `make cal`, `make layout` and both sign-off runs), of whic
 signoff/zamreg.toml -j 8` took 1035 s and `signoff run signoff/core.toml` 8 s; 126 CPU-minutes in all. Verdicts:
 SIGNOFF PASS for core and SIGNOFF OPEN for zamreg. The machine ran nothing else heavy during that run. The time
 of each run is the difference between the modification times of its deck (run.sp) and its log (run.log)
-under build/signoff/zamreg/spec, read after the run: 146 runs, 124 CPU-minutes.
+under build/signoff/zamreg/spec, read after the run: 146 runs, 124 CPU-minutes. The whole of .ci/run at
+6d74c99 took 16 min 57 s (zamreg 975 s) with the same figures.
 
 | bench | runs | mean s | longest s | CPU-min |
 |---|---|---|---|---|
