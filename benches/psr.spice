@@ -28,5 +28,10 @@ let rejection = -db(v(VOUT))
 meas ac dc_db find rejection at=1
 meas ac at_100k_db find rejection at=100k
 meas ac at_1m_db find rejection at=1meg
+
+* rejection curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psr_curve.txt rejection
 .endc
 .end
