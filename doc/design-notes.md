@@ -239,3 +239,43 @@ the runs stopped with 'no such device'. Fix: the benches hold the pair's referen
 the planted offset through 1 S, on the net xea_inb, which the extracted core keeps, and draw the same
 current back out of VREF. On the schematic at tt the codes found are the same as with the threshold shift
 (8 at +7.9 mV, 31 at -15.5 mV, 0 at +25 mV) and the residues within 0.25 mV of it.
+
+## The model
+
+model/zamreg.va is fitted at every run of the model bench (tools/zamreg_model.py fit) to block simulations
+at the same corner: the transistors' operating point at 1 mA from the load-step deck, then the core with
+bias, trim DAC and comparator attached and FB, N1, PG and VOUT held (benches/model/core_block.spice), and the
+pass cell with VIN, PG and VOUT held (benches/model/pass_block.spice). All figures below are at tt, from
+`signoff sim signoff/zamreg.toml model --corner tt`.
+
+**The first cut settled at 69,941 V.** With the fitted parameters the model's operating point had VOUT far
+above the rail: the pass device's factor (1 + lam VSD) passes zero at VSD = -1/lam and turns the current
+over, and N1 and PG had no swing limits, so the equations had a second solution. Fix: lam VSD is held at zero
+for a reversed device, N1 stops sourcing and sinking at the ends of its swing (n1min and n1max, read off a
+sweep of N1 from 0 to the rail), and PG's source and sinks leave saturation within 0.15 V of either rail.
+
+**The load step then undershot 15.4 mV against the transistors' 18.7 mV (17.8 %).** The output impedance of
+the model and the transistors at 1 mA, 100 pF agreed within 1 % up to 300 kHz but the model's peak near
+19 MHz was 164 Ohm against 222. Three parts that a lumped first cut left out were measured and added, each
+from its own block data: the cut switch in series with Cm1 (1.30 kOhm, the real part of the Cm1 path's
+impedance from 1 to 30 MHz: the path lags 11 deg at 10 MHz), the divider's own capacitance to the substrate
+(its tap lags 6.7 deg at 1.4 MHz: 0.51 pF lumped at FB, with the amplifier's 0.14 pF input), and the second
+stage's mirror pole (its current into PG lags 31 deg at 100 MHz: 0.91 ns). With them the undershoot reads
+16.97 mV against 18.71 mV (9.3 %). With the first two added, the output impedance agreed within 2 % up to
+3 MHz (the peak near 19 MHz still 150 against 222 Ohm); with all three, the model's supply rejection at
+10 mA, 100 pF agrees with the psr bench's within 0.8 dB from 1 kHz to 3 MHz (12.4 against 12.2 dB at 1 MHz)
+and within 1.7 dB at 30 MHz. The fits' own residues are printed in the bench's log (pass device 2.4 % rms from 0.2 to 40 mA;
+PG's admittance within 1 % from 1 kHz to 63 MHz).
+
+**The line record misses its limit: 31.3 mV against 18 mV.** The worst point is 0.14 us into a 1 us fall of
+the rail from 1.785 to 1.502 V (at 342 us of tests/cases/line_record.txt); the clock's bursts add to it but
+are not its cause. At 300 kHz to 1 MHz, where that edge's energy lies, the loop's gain is near one and the
+rejection is 27 to 12 dB, as psr_1m and the rail-dip rows show on the transistors. A scratch copy of the model
+with the damping stage tied to the rail in place of ground (its gm4 then holds PG to VIN above 1 MHz) read
+21.9 mV on the same record: closer, not met, and attempt 6 of the compensation (a PMOS damping stage from VIN)
+did not land for other reasons. The row stays in signoff/pending with its figure.
+
+**The 1 ms record through a PWL source did not finish in 5 minutes.** ngspice took each of its 488,000 points
+as a breakpoint; 50 us took 5.5 s, so the whole would have scaled far worse than linearly. Fix: XSPICE's
+filesource reads the same points with steps of at most 0.5 ns (the record's spacing inside a burst), and the
+whole record runs in about 25 s.
