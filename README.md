@@ -10,8 +10,11 @@ comparator, and then closes the loop.
 The core (amplifier with its input mux and equaliser, second stage, damping stage, Cm1 with its cut switch,
 Cm2) is drawn from the kit's PCells by layout/core.py, DRC-clean and LVS-matched, and every row below simulates
 its extracted netlist. The other blocks (bias, pass device and divider, trim DAC, comparator, level shifters)
-are simulated as schematics. The loop's compensation still misses its phase margin at the pass gate, and the
-model, the logic's own bench and flow and the datasheet are still to come (see signoff/pending).
+are simulated as schematics. A Verilog-A model (model/zamreg.va) is fitted at each run to block simulations of
+these cells and carries a 1 ms record of logic switching noise on the rail; the calibration logic has its own
+self-checking bench and reset test in Icarus and goes through the kit's stock OpenROAD flow; doc/datasheet.md
+is built from the last sign-off run by `make datasheet`. The loop's compensation still misses its phase margin
+at the pass gate, and the rail's fast edges reach the output (see signoff/pending).
 
 ## Block diagram
 
@@ -41,6 +44,9 @@ model, the logic's own bench and flow and the datasheet are still to come (see s
 | ls | cells/ls.spice | cross-coupled level shifter, forced off when VDDL is absent |
 | top | cells/zamreg.spice | the regulator; zamreg_split opens the feedback node and the pass gate for the loop bench |
 | logic | rtl/zamreg_cal.sv | calibration sequence; benches/cal_logic.spice runs it in ngspice through d_cosim |
+| model | model/zamreg.va, tools/zamreg_model.py, benches/model/ | Verilog-A model of the regulating loop, fitted at each run to block simulations of the cells (core extracted) |
+| logic benches | tb/, benches/cal_bench.sh, benches/cal_reset.sh | self-checking bench around a model of the amplifier and comparator, and the reset test, in Icarus |
+| logic flow | flow/ (config.mk, constraint.sdc, run.sh), benches/flow.sh | the stock OpenROAD flow on ihp-sg13g2 at 4 MHz, CORNERS = slow fast, 5 % derate |
 
 ## Results
 
@@ -69,7 +75,14 @@ fixed-seed mismatch samples where the row has them.
 | Quiescent current, clock stopped | at most 130 uA | 97.8 uA | tt | met, extracted |
 | Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 69.8 dB | ff_hot, 50 uA | met, extracted |
 | Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 194 x 63 um | | SIGNOFF PASS |
-| Model rows, logic bench, reset test and flow | | | | not built yet (signoff/pending) |
+| Model's load-step undershoot against the transistors' (16.97 against 18.71 mV) | at most 20 % | 9.3 % | tt | met, model against extracted |
+| Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1975 V | tt | met, model |
+| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 31.3 mV | tt | **missed**, model (signoff/pending) |
+| Calibration logic's own bench: failed checks | 0 | 0 | Icarus | met, RTL |
+| Reset test: unknown outputs after reset | 0 | 0 | Icarus | met, RTL |
+| Stock flow: routing DRC, antenna and unrouted nets | 0 | 0 | ihp-sg13g2 | met, flow |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.64 ns | slow (the 5 ns bound on en and aok) | met, flow |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.095 ns | fast | met, flow |
 
 The loop's compensation is not finished. Opened at the pass gate, the one node that every loop passes, the
 loop has 18.5 to 22.0 deg of margin at 1 mA into 100 pF and is conditionally stable at 50 uA into 100 pF; the output
@@ -96,16 +109,23 @@ The layout picture is made by `make layout-plot` from the GDS that `make layout`
 
 ## Set-up and commands
 
-The machine needs ngspice 45, Verilator, KLayout's Python module, the IHP SG13G2 kit under PDK_ROOT and the
-sign-off command `signoff`, which this project uses as its sign-off tool. Its last line is the verdict, and
+The machine needs ngspice 45, Verilator, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow
+scripts under FLOW_HOME, KLayout's and matplotlib's Python modules (.ci/run installs the two from PyPI where
+they are missing), the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`, which this project
+uses as its sign-off tool. Its last line is the verdict, and
 only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make typ       # builds the logic library and the core's layout, runs the regulator at typical (regulate)
-    make test      # builds, runs the Python tests and signoff run on every configuration in signoff/
-    make corners   # every bench at every corner with the mismatch samples (the whole zamreg signoff run)
-    make layout    # draws the core into build/gds/core.gds (layout/core.py); make layout-plot draws the PNG
-    make crossings # outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
-    make drift     # outside CI: trim at -40 C, hold the code at 105 C, and back (doc/crossings.md)
+    make typ         # builds the logic library and the core's layout, runs the regulator at typical (regulate)
+    make test        # builds, runs the Python tests and signoff run on every configuration in signoff/
+    make corners     # every bench at every corner with the mismatch samples (the whole zamreg signoff run)
+    make layout      # draws the core into build/gds/core.gds (layout/core.py); make layout-plot draws the PNG
+    make model       # fits the Verilog-A model at tt and compares it with the transistors on the load step
+    make model-line  # the fitted model through 1 ms of logic switching noise on the rail
+    make logic-bench # the logic's self-checking bench in Icarus; make logic-reset runs the reset test
+    make flow        # the stock OpenROAD flow on the logic, into build/flow
+    make datasheet   # doc/datasheet.md and its plots from the last sign-off run (runs one if there is none)
+    make crossings   # outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
+    make drift       # outside CI: trim at -40 C, hold the code at 105 C, and back (doc/crossings.md)
 
 `python3 layout/rules.py GDS` measures two of the kit's layout rules on a GDS, the tie distance of LU.b and
 the spacing beside wide metal; on build/gds/core.gds the worst N+ to tie distance is 5.75 um against 20 um,

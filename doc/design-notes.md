@@ -273,7 +273,10 @@ are not its cause. At 300 kHz to 1 MHz, where that edge's energy lies, the loop'
 rejection is 27 to 12 dB, as psr_1m and the rail-dip rows show on the transistors. A scratch copy of the model
 with the damping stage tied to the rail in place of ground (its gm4 then holds PG to VIN above 1 MHz) read
 21.9 mV on the same record: closer, not met, and attempt 6 of the compensation (a PMOS damping stage from VIN)
-did not land for other reasons. The row stays in signoff/pending with its figure.
+did not land for other reasons. A second scratch copy with 20 pF more from PG to VIN (so that PG follows the
+rail from about 1 MHz) read 19.9 mV, and such a capacitor lowers the pass gate's pole, where the loop already
+misses its margin. Neither is a circuit attempt: both are the model's answer to what the rail's path needs.
+The row stays in signoff/pending with its figure.
 
 **The 1 ms record through a PWL source did not finish in 5 minutes.** ngspice took each of its 488,000 points
 as a breakpoint; 50 us took 5.5 s, so the whole would have scaled far worse than linearly. Fix: XSPICE's

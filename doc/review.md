@@ -36,6 +36,10 @@ The cases that the review of the landed circuit added beside R12:
 | start-up at 50 uA without a limit cycle when Cm1 reconnects | startup at 50 uA into 100 pF, every corner (row startup), and a scratch copy of the bench that also measured VOUT's swing from 5 us after ready to 30 us (run with rshunt=1e11, at a54952e) | settles within 1 % in 8.8 us or less; after ready VOUT rings for about 1.5 us (peaks of 1.217 to 1.247 V) and then stays still, with no swing of 0.1 mV or more at any corner: no limit cycle |
 | the core drawn | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the core's own row core_gain and the planted layout fault; `python3 layout/rules.py build/gds/core.gds` | SIGNOFF PASS; 194 by 63 um; gain from FB to PG 69.8 dB or more against 50 dB; LU.b worst 5.75 um against 20 um, no wide-metal spacing violation; the dropped via on R4 fails LVS |
 
+| the model fitted to the cells | model bench at tt: block simulations of the core (extracted), bias, trim DAC, comparator and pass cell, the fit, then the transistors and the model on the locked load step (row model_load_step, own row model_output); `signoff sim signoff/zamreg.toml model --corner tt` | undershoot 16.97 mV (model) against 18.71 mV (transistors), 9.3 % against 20 %; model output 1.1975 V against the transistors' 1.1974 V. The planted fault divider_unit_length (the divider's middle unit at half length) takes the model's output to 0.998 V through the pass block's simulation and is caught by model_output |
+| logic switching noise on the rail | model_line: the fitted model through 1 ms of tests/cases/line_record.txt (rail 1.5 to 1.8 V with 1 us edges, and a ring of up to 50 mV at each edge of the 4 MHz clock), 10 mA into 100 pF; `signoff sim signoff/zamreg.toml model_line --corner tt` | missed: 31.3 mV against 18 mV, worst 0.14 us into a 1 us fall of the rail by 283 mV; the model's rejection matches the psr bench's within 0.8 dB to 3 MHz, so the cause is the regulator's rejection above 300 kHz (doc/design-notes.md, the model) |
+| the calibration logic alone | cal_bench and cal_reset in Icarus (tb/), and the planted fault cal_read_in_strobe (the decision read in the strobe clock); `signoff sim signoff/zamreg.toml cal_bench --corner tt` | 0 failed checks over 35 searches (26 planted offsets from -40 to +40 mV, restarts on aok before and after ready, en falling in each phase); 0 unknown outputs at 18 check times after reset; the fault gives 840 failures (run by a private configuration holding the two logic rows, `--only faults`). The RTL takes 26 clocks from aok's rise to ready (6.5 us at 4 MHz), not the 29 that the architecture's section 3 estimates |
+| the logic laid out | flow: the stock OpenROAD flow on ihp-sg13g2, CORNERS = slow fast, 5 % derate, each corner timed alone on the routed design; `signoff sim signoff/zamreg.toml flow --corner tt` | 0 routing DRC errors, 0 antenna violations, 0 unrouted nets; worst setup slack 4.64 ns (slow, the 5 ns bound on the asynchronous en and aok; clocked paths 148.6 ns), worst hold slack 0.095 ns (fast); 143 cells, 24 registers |
 
 - The inner loop is underdamped at every load (R12 above): 18.5 deg at the pass gate at ss_cold, 1 mA,
   100 pF, and it rings after a small fast load step at 50 uA into 100 pF (R10).
