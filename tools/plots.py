@@ -128,16 +128,20 @@ def plot_loop(curves, path):
     return save(figure, path)
 
 
-def plot_load_step(step, path):
-    """Load current, and VOUT of the transistors and of the model."""
+def plot_load_step(step, path, lead_us=2.0):
+    """Load current, and VOUT of the transistors and of the model, from lead_us before the load first moves.
+    The record may begin with the regulator's own start-up, which would swamp the step."""
+    load = step["iload"]
+    moving = np.nonzero(np.abs(load - load[0]) > 0.05 * (load.max() - load.min()))[0]
+    keep = step["time"] >= (step["time"][moving[0]] - 1e-6 * lead_us if len(moving) else step["time"][0])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.8, 4.8), sharex=True,
                                          gridspec_kw={"height_ratios": [1, 2.5]})
-    time = 1e6 * step["time"]
-    top.plot(time, 1e3 * step["iload"], color="black", lw=1.0)
+    time = 1e6 * step["time"][keep]
+    top.plot(time, 1e3 * load[keep], color="black", lw=1.0)
     top.set_ylabel("load (mA)")
     top.grid(alpha=0.3)
-    bottom.plot(time, step["vout_transistors"], color="tab:blue", lw=1.1, label="transistors")
-    bottom.plot(time, step["vout_model"], "--", color="tab:red", lw=1.1, label="model")
+    bottom.plot(time, step["vout_transistors"][keep], color="tab:blue", lw=1.1, label="transistors")
+    bottom.plot(time, step["vout_model"][keep], "--", color="tab:red", lw=1.1, label="model")
     bottom.set_ylabel("VOUT (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
