@@ -123,7 +123,8 @@ only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed 
     make model-line  # the fitted model through 1 ms of logic switching noise on the rail
     make logic-bench # the logic's self-checking bench in Icarus; make logic-reset runs the reset test
     make flow        # the stock OpenROAD flow on the logic, into build/flow
-    make datasheet   # doc/datasheet.md and its plots from the last sign-off run (runs one if there is none)
+    make datasheet   # doc/datasheet.md and its plots from the last sign-off run (runs one if there is none);
+                     # make datasheet RUN=DIR reads another checkout's build/signoff/zamreg
     make crossings   # outside CI: each block's shortest bench at the crossings of the ranges (doc/crossings.md)
     make drift       # outside CI: trim at -40 C, hold the code at 105 C, and back (doc/crossings.md)
 
@@ -138,5 +139,6 @@ source into build/cal. CI runs `.ci/run`, which installs what is missing and cal
 - doc/review.md: the review findings and the runs that show them
 - doc/design_review.rst: the plan's review cases, their severity, fix and covering test
 - doc/crossings.md: make crossings and make drift, their figures and what they show
+- doc/datasheet.md: the datasheet, built by make datasheet from a sign-off run, with its plots
 - signoff/README.md: run counts and times of the sign-off
 - signoff/pending: every row, cell and fault that is not met or not built yet
