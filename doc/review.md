@@ -4,7 +4,8 @@ The plan was reviewed twice before any circuit existed: findings R1 to R11 in th
 in a second round (S1, S2). doc/design_review.rst keeps the cases with their severity and fix; this table
 says which run shows each one and what it gave. Every figure is from `signoff run signoff/zamreg.toml` in
 `.ci/run` on a clean clone at commit 1370c08, with the core extracted from its drawn layout and the other
-blocks as schematics, unless a row says otherwise.
+blocks as schematics, unless a row says otherwise; the run at 7dff7cf gave the same figures for these rows, and
+the model, logic and flow rows below are from that run.
 
 | finding | run or test | result |
 |---|---|---|
