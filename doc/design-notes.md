@@ -227,6 +227,15 @@ The shunt shows in the smallest currents, on the safe side: the rail current wit
 (vddl_off) read 0.26 uA at ff_hot against 0.15 uA before (limit 1 uA), and the quiescent current 97.84 uA
 against 97.76 uA.
 
+**What the fallback needs was looked for again, not found.** At tt, 1 mA (loop bench, `signoff sim` of a
+scratch configuration), the 10 GOhm shunt's part was tried node by node. The extracted core has one net joined
+to the rest by capacitors only, net_1_58_0_75, the body of R4 (the 192 by 0.5 um rppd strip at 1.58, 0.75 um),
+25.8 fF to VSS; a 10 GOhm resistor from it alone, with the shunt taken out of the options, still gave no
+operating point, so it is not the cause. A .nodeset of all 127 nets at the fallback's tt solution removed
+the fallback from every analysis of the run; the 29 nets of the bias alone, the 98 outside the bias and the
+core alone, or the core's 12 internal nets alone did not. A nodeset tied to one corner and load is no design
+fix, and none landed.
+
 **The planted pair fault stopped reaching the simulation.** pair_polarity patched cells/ea.spice, but with the
 core extracted every row simulates the layout, so no item went from pass to fail and the faults check failed.
 Fix: the patch now swaps the pair's gates in the schematic and in layout/core.py alike, a slip drawn as it was
