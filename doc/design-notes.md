@@ -228,7 +228,7 @@ The shunt shows in the smallest currents, on the safe side: the rail current wit
 against 97.76 uA.
 
 **What the fallback needs was looked for again, not found.** At tt, 1 mA (loop bench, `signoff sim` of a
-scratch configuration), the 10 GOhm shunt's part was tried node by node. The extracted core has one net joined
+scratch configuration), the shunt's part was looked at on one net. The extracted core has one net joined
 to the rest by capacitors only, net_1_58_0_75, the body of R4 (the 192 by 0.5 um rppd strip at 1.58, 0.75 um),
 25.8 fF to VSS; a 10 GOhm resistor from it alone, with the shunt taken out of the options, still gave no
 operating point, so it is not the cause. A .nodeset of all 127 nets at the fallback's tt solution removed
