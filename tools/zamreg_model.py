@@ -117,6 +117,7 @@ def levenberg_marquardt(residual, p0, iterations=200):
     r = residual(p)
     cost = r @ r
     damping = 1e-3
+    delta = np.zeros_like(p)
     for _ in range(iterations):
         jac = np.empty((r.size, p.size))
         for k in range(p.size):
@@ -242,9 +243,10 @@ def fit_damping(freq, admittance, g_dc):
 
 
 def pass_current(p, vsg, vsd):
+    """The pass device's current as model/zamreg.va writes it (lam VSD held at zero for a reversed device)."""
     ispass, vtp, vsp, npass, lam = p
     return ispass * (softplus((vsg - vtp) / vsp) ** 2 - softplus((vsg - vtp - npass * vsd) / vsp) ** 2) \
-        * (1 + lam * vsd)
+        * (1 + lam * 0.05 * softplus(vsd / 0.05))
 
 
 def fit_pass(vsg, vsd, i_d, i_min=2e-4, i_max=40e-3):
@@ -298,7 +300,8 @@ def environment():
 
 def top_subcircuits():
     """The regulator's top level (cells/zamreg.spice) without its includes: the cells come from signoff."""
-    lines = open(os.path.join(ROOT, "cells", "zamreg.spice")).read().splitlines()
+    with open(os.path.join(ROOT, "cells", "zamreg.spice")) as handle:
+        lines = handle.read().splitlines()
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
@@ -331,7 +334,8 @@ def characterise(env):
     """Transistor load step and operating point, then the block simulations and the fit."""
     work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
-    open(os.path.join(work, "params.spice"), "w").write("* no parameters yet\n")
+    with open(os.path.join(work, "params.spice"), "w") as handle:
+        handle.write("* no parameters yet\n")
     log = run_deck(work, "tr_lstep.spice", "tr_lstep.log")
     op = read_printed(log, ["n1_op", "pg_op", "fb_op", "vout_op", "undershoot_mv"])
     with open(os.path.join(work, "params.spice"), "w") as handle:
@@ -413,6 +417,8 @@ def characterise(env):
         "gm1": amp["gm1"], "itail": amp["itail"], "vos": vos, "r1": 1 / g1,
         "c1": max(c_n1 - cm1, 1e-15), "n10": op["n1_op"], "n1min": n1min, "n1max": n1max,
         "tau2": tau2, "is2": stage["is2"], "vt2": stage["vt2"], "vs2": stage["vs2"], "isink": stage["isink"],
+        # M4's share of the sink: half, as sized (M4 and MN5 both 12/1 um on 1:3 mirrors of 5 uA); PG's
+        # node alone can't tell the two apart at DC
         "i4dc": 0.5 * stage["isink"], "gpg": max(gpg, 0.0), "pg0": op["pg_op"], "gvin": gvin, "vin0": vdd,
         "cpg": max(damping["cpg"], 0.0) + max(cgg - cgs - cgd, 0.0),
         "gm4": max(gm4, 0.0), "cm2": cm2, "r4": r4, "g40": 0.5,
