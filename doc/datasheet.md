@@ -13,9 +13,9 @@ amplifier inputs to the reference and trims the amplifier's offset by a successi
 comparator. Then it closes the loop and holds the code until enable falls. Every analog device is an sg13_hv
 device, rppd or MIM capacitor, and only the logic uses lv devices.
 
-All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at commit 7dff7cf, the HEAD
+All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at commit 3b13597, the HEAD
 of the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, on
-2026-12-25 09:52 UTC (run folder build/signoff/zamreg of the checkout /work/cirun/main), except the curves
+2026-12-25 10:41 UTC (run folder build/signoff/zamreg of the checkout /work/cirun/main), except the curves
 whose captions name another run. Its verdict was SIGNOFF OPEN. The core (amplifier, second stage, damping
 stage, Cm1 and Cm2) is drawn, and every regulator bench simulates its Magic extraction (capacitance only) with
 the bias, pass device, trim DAC, comparator and level shifters as schematics. The tables call that "extracted
@@ -100,8 +100,8 @@ has no figures.
 | Enable to within 1 % of the final output, calibration included | tt, ss_cold, ff_hot; load 50 uA, 20 mA | 7.3841 | 7.7903 to 7.9265 | 8.7785 | us | at most 20 | met | extracted core |
 | Self-biased reference: enable to its current within 5 % of final | tt, ss_cold, ff_hot | 0 | 0 to 0.63456 | 1.0097 | us | at most 3 | met | schematic |
 | Quiescent current with the clock stopped | tt | 97.841 | 97.841 | 97.841 | uA | at most 130 | met | extracted core |
-| Model's load-step undershoot against the transistors', at typical | tt | 9.33 | 9.33 | 9.33 | % | at most 20 | met | model |
-| Model: worst output deviation from 1.2 V over a long record of logic switching noise on the rail | tt | 31.343 | 31.343 | 31.343 | mV | at most 18 | missed | model |
+| Model's load-step undershoot against the transistors', at typical | tt | 9.312 | 9.312 | 9.312 | % | at most 20 | met | model |
+| Model: worst output deviation from 1.2 V over a long record of logic switching noise on the rail | tt | 31.337 | 31.337 | 31.337 | mV | at most 18 | missed | model |
 | Self-checking bench of the calibration logic around a model of the amplifier and comparator: failed checks | tt | 0 | 0 | 0 |  | at most 0 | met | RTL |
 | Reset test in Icarus: outputs that are unknown after reset | tt | 0 | 0 | 0 |  | at most 0 | met | RTL |
 | Stock OpenROAD flow on ihp-sg13g2: routing DRC, antenna and unrouted nets | tt | 0 | 0 | 0 |  | at most 0 | met | flow |
@@ -164,9 +164,9 @@ from the waveforms at half of VDDL, and the code is the one held at the end of t
 ![Start-up with calibration](datasheet_startup.png)
 
 Start-up with calibration at each corner and load, extracted core, 100 pF. The lower panels show the logic's
-signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at commit 7dff7cf, the HEAD of
+signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at commit 3b13597, the HEAD of
 the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, 2026-12-25
-09:52 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Trim
 
@@ -180,8 +180,8 @@ trim_rails_beyond_range).
 
 Code found by the calibration against an offset planted at the pair's reference-side gate (trim_edges),
 extracted core, 1 mA, 100 pF. The dashed line is 1 mV a step about mid-scale. From `signoff run
-signoff/zamreg.toml` at commit 7dff7cf, the HEAD of the checkout that ran it, whose files match all 43 tracked
-inputs that report.json records by hash, 2026-12-25 09:52 UTC, run folder build/signoff/zamreg of the checkout
+signoff/zamreg.toml` at commit 3b13597, the HEAD of the checkout that ran it, whose files match all 43 tracked
+inputs that report.json records by hash, 2026-12-25 10:41 UTC, run folder build/signoff/zamreg of the checkout
 /work/cirun/main.
 
 ## Supply rejection
@@ -189,9 +189,9 @@ inputs that report.json records by hash, 2026-12-25 09:52 UTC, run folder build/
 ![Supply rejection](datasheet_psr.png)
 
 Rejection from VIN to VOUT at 10 mA, each corner, 0 and 100 pF, extracted core. The markers are the limits at
-DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at commit 7dff7cf, the HEAD of
+DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at commit 3b13597, the HEAD of
 the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, 2026-12-25
-09:52 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Loop gain
 
@@ -213,17 +213,17 @@ distance of the pass-gate phase from -180 deg wherever its gain is above 1.
 Loop gain magnitude and phase at both breaks, extracted core, at four of the eighteen loop points: the
 typical, the least margin (ss_cold, 1 mA, 100 pF), the lightest load at ff_hot, and the heaviest load without
 capacitance. The dots mark the crossings in the table. From `signoff run signoff/zamreg.toml` at commit
-7dff7cf, the HEAD of the checkout that ran it, whose files match all 43 tracked inputs that report.json
-records by hash, 2026-12-25 09:52 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+3b13597, the HEAD of the checkout that ran it, whose files match all 43 tracked inputs that report.json
+records by hash, 2026-12-25 10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Load step and the Verilog-A model
 
 ![Load step](datasheet_lstep.png)
 
 Load step from 1 to 10 mA with 1 us edges into 100 pF at tt: transistors (extracted core) and the fitted
-Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at commit 7dff7cf, the HEAD of
+Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at commit 3b13597, the HEAD of
 the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, 2026-12-25
-09:52 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 Fitted parameters (fit.json):
 
@@ -246,13 +246,13 @@ Fitted parameters (fit.json):
 | i4dc | 1.4968e-05 |
 | is2 | 1.0039e-05 |
 | isink | 2.9935e-05 |
-| ispass | 0.00059238 |
+| ispass | 0.00059409 |
 | itail | 1.2606e-05 |
-| lam | 0.20956 |
+| lam | 0.21028 |
 | n10 | 0.68646 |
 | n1max | 1.135 |
 | n1min | 0.025 |
-| np | 1.6823 |
+| np | 1.6767 |
 | pg0 | 1.0029 |
 | r1 | 1.1897e+06 |
 | r4 | 1.2023e+05 |
@@ -263,11 +263,11 @@ Fitted parameters (fit.json):
 | vin0 | 1.65 |
 | vos | -0.00086091 |
 | vs2 | 0.064483 |
-| vsp | 0.073833 |
+| vsp | 0.07391 |
 | vt2 | 0.58835 |
-| vtp | 0.58159 |
+| vtp | 0.58174 |
 
-Line transient on the model: the output moves at most 31.343 mV from 1.2 V over a record of 1 ms of logic
+Line transient on the model: the output moves at most 31.337 mV from 1.2 V over a record of 1 ms of logic
 switching noise on the rail.
 
 ## Layout

@@ -8,6 +8,13 @@ signoff/pending lists what is not met or not built yet; CI prints it before the 
 
 ## Runs and time
 
+The last whole run of `.ci/run` on a clean clone, at commit 3b13597 on 8 cores, took 30 min 22 s, of which
+`signoff run signoff/zamreg.toml -j 8` took 1748 s (spec 1638 s, faults 108 s) and core 10 s, with the same
+runs and the same figures as the run at 7dff7cf below (but for the model's 9.31 % against 9.33 %, after its
+pass-device fit took the model's own form); every bench took about 1.4 times as long (211 CPU-minutes against
+150); nothing else of the project ran beside it, and the cause of the slower pace was not looked into. The table is from
+the run at 7dff7cf.
+
 From the whole run of `.ci/run` on a clean clone at commit 7dff7cf, on 8 cores: 21 min 20 s of wall time for
 all of it (the tests, `make cal`, `make layout` and both sign-off runs), of which `signoff run
 signoff/zamreg.toml -j 8` took 1217 s (its spec check 1159 s, its three planted faults 57 s) and `signoff run
