@@ -279,13 +279,24 @@ PG's admittance within 1 % from 1 kHz to 63 MHz).
 **The line record misses its limit: 31.3 mV against 18 mV.** The worst point is 0.14 us into a 1 us fall of
 the rail from 1.785 to 1.502 V (at 342 us of tests/cases/line_record.txt); the clock's bursts add to it but
 are not its cause. At 300 kHz to 1 MHz, where that edge's energy lies, the loop's gain is near one and the
-rejection is 27 to 12 dB, as psr_1m and the rail-dip rows show on the transistors. A scratch copy of the model
-with the damping stage tied to the rail in place of ground (its gm4 then holds PG to VIN above 1 MHz) read
-21.9 mV on the same record: closer, not met, and attempt 6 of the compensation (a PMOS damping stage from VIN)
-did not land for other reasons. A second scratch copy with 20 pF more from PG to VIN (so that PG follows the
-rail from about 1 MHz) read 19.9 mV, and such a capacitor lowers the pass gate's pole, where the loop already
-misses its margin. Neither is a circuit attempt: both are the model's answer to what the rail's path needs.
-The row stays in signoff/pending with its figure.
+rejection is 27 to 12 dB, as psr_1m and the rail-dip rows show on the transistors. Above about 0.7 MHz the
+damping stage's gm4 ties PG to ground, and below it Cm2's Miller capacitance does, so PG stays put while the
+rail moves and the pass device's VSG follows the rail. Three attempts were made on scratch copies of the
+fitted model (model/zamreg.va changed as the circuit would be, the fit at tt kept), each run through the same
+record and, for its effect on the loop, on the locked load step and the output impedance at 1 mA, 100 pF
+(landed model: 31.3 mV, undershoot 16.97 mV, impedance peak 194 Ohm at 16.6 MHz):
+1. the damping stage tied to the rail (M4 a source from VIN, its gate resting below VIN, Cm2 and R4 as they
+   are): 21.9 mV, undershoot and peak unchanged, since VIN is ground to the loop;
+2. 20 pF more from PG to VIN, so that PG follows the rail from about 1 MHz: 19.9 mV, but the pass gate's pole
+   falls with it: undershoot 73.2 mV and an impedance peak of 1,227 Ohm at 7.4 MHz;
+3. both: 11.4 mV, meeting 18 mV, with the same damage to the loop as 2.
+None was taken into the circuit. The first is the one that leaves the loop alone in small signal, and attempt
+6 of the compensation (a PMOS damping stage from VIN) already met its cost on the transistors: PG then needs a
+pull-down as strong as the damping stage's large-signal push, and the one tried weakened at -40 C, where the
+load step reached 73 mV (and ngspice found no operating point at tt). The model, whose damping stage is one
+linear gm4 with a floor at zero, does not show that push. The rest needs PG to follow the rail from about
+300 kHz without more capacitance on it, that is a faster loop, which the phase margin at the pass gate does
+not allow today. The row stays in signoff/pending with its figure.
 
 **The 1 ms record through a PWL source did not finish in 5 minutes.** ngspice took each of its 488,000 points
 as a breakpoint; 50 us took 5.5 s, so the whole would have scaled far worse than linearly. Fix: XSPICE's
