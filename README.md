@@ -91,6 +91,19 @@ impedance peaks with a Q of up to 3.1. Six redesigns were tried (doc/design-note
 everywhere but lost the supply rejection at 100 kHz, and the latest kept the rejection but lost most of the
 load-step margin at -40 C, so none landed.
 
+The Verilog-A model follows the transistors closely (load-step undershoot within 9.3 %, supply rejection
+within 0.8 dB to 3 MHz, both at tt), and through its 1 ms record of logic switching noise on the rail the
+output moves 31.3 mV against 18 mV: the rail's 1 us swings of up to 0.3 V reach the output because above
+about 300 kHz the pass gate stays tied to ground rather than following the rail. Three attempts on the model
+(doc/design-notes.md, the model) reached 11.4 mV only by adding capacitance at the pass gate that takes the
+load step to 73 mV, so none was taken into the circuit. The planted faults are caught: the pair's polarity
+(regulate), the divider's middle unit at half length (through the model's fit, row model_output), the logic's
+decision read in the strobe clock (its own bench), and a dropped via in the core's layout (LVS).
+
+![load step, transistors and model](doc/datasheet_lstep.png)
+
+The load step of the transistors and the fitted model at tt, from the same run (doc/datasheet.md).
+
 The project's own rows (review findings and block checks) are in the same run's table. Missed and listed:
 small_step_ringing (51.2 % at ff_hot against 25 %), pass_gate_floor (-39.6 deg at tt, 50 uA, 100 pF
 against 10 deg), output_impedance_q (3.1 at ss_cold, 1 mA, 100 pF against 1.2), and rail_dip_output_low and
