@@ -101,8 +101,7 @@ class Benches(unittest.TestCase):
         for part in ("rtl", "tb", "tools"):
             shutil.copytree(ROOT / part, self.copy / part)
         (self.copy / "benches").mkdir()
-        for script in ("cal_bench.sh", "cal_reset.sh"):
-            shutil.copy(ROOT / "benches" / script, self.copy / "benches")
+        shutil.copy(ROOT / "benches" / "logic.sh", self.copy / "benches")
 
     def apply(self, patch):
         done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=self.copy,
@@ -116,7 +115,7 @@ class Benches(unittest.TestCase):
 
     def bench(self, name):
         run = self.copy / "run" / name
-        return subprocess.run(["bash", f"benches/{name}.sh"], cwd=self.copy, capture_output=True, text=True,
+        return subprocess.run(["bash", "benches/logic.sh", name], cwd=self.copy, capture_output=True, text=True,
                               env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(run)})
 
     def figure(self, name, figure):

@@ -483,12 +483,17 @@ def write_model_card(work, params):
         json.dump(params, handle, indent=1, sort_keys=True)
 
 
-def bench_fit():
+def fitted_model():
+    """The bench's folder made ready, the block simulations run and the model card written from their fit."""
     env = environment()
-    work = env["SIGNOFF_DIR"]
     prepare(env)
     params, checks = characterise(env)
-    write_model_card(work, params)
+    write_model_card(env["SIGNOFF_DIR"], params)
+    return env["SIGNOFF_DIR"], checks
+
+
+def bench_fit():
+    work, checks = fitted_model()
     log = run_deck(work, "model_lstep.spice", "model_lstep.log")
     model_printed = read_printed(log, ["undershoot_mv", "vout_op"])
     tr = read_columns(os.path.join(work, "lstep_transistor.txt"), 4)
@@ -525,11 +530,7 @@ def main(argv):
 
 
 def bench_line():
-    env = environment()
-    work = env["SIGNOFF_DIR"]
-    prepare(env)
-    params, checks = characterise(env)
-    write_model_card(work, params)
+    work, checks = fitted_model()
     try:
         levels, bursts = line_record.read(LINE_RECORD)
     except line_record.RecordError as error:

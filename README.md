@@ -45,7 +45,7 @@ at the pass gate, and the rail's fast edges reach the output (see signoff/pendin
 | top | cells/zamreg.spice | the regulator; zamreg_split opens the feedback node and the pass gate for the loop bench |
 | logic | rtl/zamreg_cal.sv | calibration sequence; benches/cal_logic.spice runs it in ngspice through d_cosim |
 | model | model/zamreg.va, tools/zamreg_model.py, benches/model/ | Verilog-A model of the regulating loop, fitted at each run to block simulations of the cells (core extracted) |
-| logic benches | tb/, benches/cal_bench.sh, benches/cal_reset.sh | self-checking bench around a model of the amplifier and comparator, and the reset test, in Icarus |
+| logic benches | tb/, benches/logic.sh | self-checking bench around a model of the amplifier and comparator, and the reset test, in Icarus |
 | logic flow | flow/ (config.mk, constraint.sdc, run.sh), benches/flow.sh | the stock OpenROAD flow on ihp-sg13g2 at 4 MHz, CORNERS = slow fast, 5 % derate |
 
 ## Results
