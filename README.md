@@ -51,8 +51,8 @@ at the pass gate, and the rail's fast edges reach the output (see signoff/pendin
 ## Results
 
 All figures are from the `signoff run signoff/zamreg.toml` and `signoff run signoff/core.toml` that `.ci/run`
-made on a clean clone at commit 3b13597, taken from those runs' spec/table.md; the rows that existed at 1370c08,
-69602e4, 6d74c99 and 7dff7cf read the same there. doc/datasheet.md holds the same run's figures with minimum, typical
+made on a clean clone at commit 6a7ec16, taken from those runs' spec/table.md; the rows that existed at 1370c08,
+69602e4, 6d74c99, 7dff7cf and 3b13597 read the same there. doc/datasheet.md holds the same run's figures with minimum, typical
 and maximum, and its plots. **Extracted** means the core
 ran as its Magic extraction (capacitance only) from the drawn layout, with the other blocks as schematics.
 Worst value over the corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the

@@ -13,9 +13,9 @@ amplifier inputs to the reference and trims the amplifier's offset by a successi
 comparator. Then it closes the loop and holds the code until enable falls. Every analog device is an sg13_hv
 device, rppd or MIM capacitor, and only the logic uses lv devices.
 
-All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at commit 3b13597, the HEAD
+All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at commit 6a7ec16, the HEAD
 of the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, on
-2026-12-25 10:41 UTC (run folder build/signoff/zamreg of the checkout /work/cirun/main), except the curves
+2026-12-25 11:12 UTC (run folder build/signoff/zamreg of the checkout /work/cirun/main), except the curves
 whose captions name another run. Its verdict was SIGNOFF OPEN. The core (amplifier, second stage, damping
 stage, Cm1 and Cm2) is drawn, and every regulator bench simulates its Magic extraction (capacitance only) with
 the bias, pass device, trim DAC, comparator and level shifters as schematics. The tables call that "extracted
@@ -164,9 +164,9 @@ from the waveforms at half of VDDL, and the code is the one held at the end of t
 ![Start-up with calibration](datasheet_startup.png)
 
 Start-up with calibration at each corner and load, extracted core, 100 pF. The lower panels show the logic's
-signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at commit 3b13597, the HEAD of
+signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at commit 6a7ec16, the HEAD of
 the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, 2026-12-25
-10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+11:12 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Trim
 
@@ -180,8 +180,8 @@ trim_rails_beyond_range).
 
 Code found by the calibration against an offset planted at the pair's reference-side gate (trim_edges),
 extracted core, 1 mA, 100 pF. The dashed line is 1 mV a step about mid-scale. From `signoff run
-signoff/zamreg.toml` at commit 3b13597, the HEAD of the checkout that ran it, whose files match all 43 tracked
-inputs that report.json records by hash, 2026-12-25 10:41 UTC, run folder build/signoff/zamreg of the checkout
+signoff/zamreg.toml` at commit 6a7ec16, the HEAD of the checkout that ran it, whose files match all 43 tracked
+inputs that report.json records by hash, 2026-12-25 11:12 UTC, run folder build/signoff/zamreg of the checkout
 /work/cirun/main.
 
 ## Supply rejection
@@ -189,9 +189,9 @@ inputs that report.json records by hash, 2026-12-25 10:41 UTC, run folder build/
 ![Supply rejection](datasheet_psr.png)
 
 Rejection from VIN to VOUT at 10 mA, each corner, 0 and 100 pF, extracted core. The markers are the limits at
-DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at commit 3b13597, the HEAD of
+DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at commit 6a7ec16, the HEAD of
 the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, 2026-12-25
-10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+11:12 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Loop gain
 
@@ -213,17 +213,17 @@ distance of the pass-gate phase from -180 deg wherever its gain is above 1.
 Loop gain magnitude and phase at both breaks, extracted core, at four of the eighteen loop points: the
 typical, the least margin (ss_cold, 1 mA, 100 pF), the lightest load at ff_hot, and the heaviest load without
 capacitance. The dots mark the crossings in the table. From `signoff run signoff/zamreg.toml` at commit
-3b13597, the HEAD of the checkout that ran it, whose files match all 43 tracked inputs that report.json
-records by hash, 2026-12-25 10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+6a7ec16, the HEAD of the checkout that ran it, whose files match all 43 tracked inputs that report.json
+records by hash, 2026-12-25 11:12 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Load step and the Verilog-A model
 
 ![Load step](datasheet_lstep.png)
 
 Load step from 1 to 10 mA with 1 us edges into 100 pF at tt: transistors (extracted core) and the fitted
-Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at commit 3b13597, the HEAD of
+Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at commit 6a7ec16, the HEAD of
 the checkout that ran it, whose files match all 43 tracked inputs that report.json records by hash, 2026-12-25
-10:41 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+11:12 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 Fitted parameters (fit.json):
 
@@ -291,8 +291,10 @@ its own figures:
   extracted in its block simulations): the worst point is 0.14 us into a 1 us fall of the rail from 1.785 to
   1.502 V at 342 us of tests/cases/line_record.txt; the model's supply rejection at 10 mA, 100 pF matches the
   transistors' within 1.7 dB from 1 kHz to 30 MHz (12.4 against 12.2 dB at 1 MHz), so the cause is the
-  regulator's rejection above 300 kHz, as stretch-psr_1m and rail_dip_output_low/high; no attempt on it apart
-  from those of phase_margin
+  regulator's rejection above 300 kHz, as stretch-psr_1m and rail_dip_output_low/high. Three attempts on the
+  model (doc/design-notes.md, the model): damping stage tied to the rail 21.9 mV with the loop unchanged; 20
+  pF from PG to VIN 19.9 mV with a 73 mV load step; both 11.4 mV with the same load step; none taken into the
+  circuit
 - small_step_ringing: missed: 10 uA step at 50 uA into 100 pF overshoots by 51.2 % of its dip at ff_hot (32.4
   % at tt, 19.3 % at ss_cold) against 25 % (core extracted); the inner loop at light load is underdamped, as
   phase_margin below; attempt 1 of doc/design-notes.md met it (13.5 %) but lost the supply rejection; make

@@ -4,8 +4,8 @@ The plan was reviewed twice before any circuit existed: findings R1 to R11 in th
 in a second round (S1, S2). doc/design_review.rst keeps the cases with their severity and fix; this table
 says which run shows each one and what it gave. Every figure is from `signoff run signoff/zamreg.toml` in
 `.ci/run` on a clean clone at commit 1370c08, with the core extracted from its drawn layout and the other
-blocks as schematics, unless a row says otherwise; the runs at 7dff7cf and 3b13597 gave the same figures for these rows,
-and the model, logic and flow rows below are from the run at 3b13597.
+blocks as schematics, unless a row says otherwise; the runs at 7dff7cf, 3b13597 and 6a7ec16 gave the same figures for these
+rows, and the model, logic and flow rows below are from the run at 6a7ec16.
 
 | finding | run or test | result |
 |---|---|---|
@@ -19,7 +19,7 @@ and the model, logic and flow rows below are from the run at 3b13597.
 | R8 trim drift with temperature | `make drift` (doc/crossings.md): trim at -40 C, hold the code at 105 C, and the reverse; typical process, 8 mV planted, 1 mA into 100 pF, at commit da91e66 | both calibrations find code 8; offset -0.74 mV at -40 C and -0.62 mV at 105 C with the code held, VOUT 1.198 V at both; the DAC's step from mid-scale is about 1 mV at both ends. Only +8 mV at the typical process was run |
 | R9 output budget | regulate prints fb_minus_vref_mv; trim prints divider_error_mv per sample | output within 1.1961 to 1.2000 V over 24 samples and three corners; divider ratio error 0.30 mV sigma at VOUT (tt, 8 samples, `signoff sim signoff/zamreg.toml trim --corner tt` at da91e66) after the divider's units were made four times larger, inside the 2 mV 3-sigma budget (it was 0.95 mV) |
 | R10 inner Miller loop | lstep: a 10 uA step at 50 uA into 100 pF, ring_pct (own row small_step_ringing), from `signoff sim signoff/zamreg.toml lstep --corner tt,ss_cold,ff_hot` | missed: the overshoot after the first dip is 51.2 % of the dip at ff_hot and 32.4 % at tt (19.3 % at ss_cold), against the row's 25 %; listed in signoff/pending. An earlier window that began 1 us after the step missed the overshoot and read 1.7 % |
-| R11 CI time | signoff/README.md | the whole of .ci/run on 8 cores: 21 min 20 s at 7dff7cf (150 CPU-minutes of simulation, the model, logic benches and flow included) and 30 min 22 s at 3b13597 with the same runs, every bench about 1.4 times slower; 17 min 59 s at 1370c08 before those were added |
+| R11 CI time | signoff/README.md | the whole of .ci/run on 8 cores: 21 min 20 s at 7dff7cf (150 CPU-minutes of simulation, the model, logic benches and flow included) 30 min 22 s at 3b13597 with the same runs, every bench about 1.4 times slower, and 27 min 12 s at 6a7ec16; 17 min 59 s at 1370c08 before those were added |
 | R12 loop seen at the pass gate | loop opens the loop at FB and at the pass gate and prints pm_deg and the UGF of each, and pg_floor_deg (own row pass_gate_floor); zout prints the output impedance's peak and its Q against VOUT's own capacitance (own row output_impedance_q) | missed with the landed compensation, core extracted: pass-gate margin 18.5 deg at ss_cold, 1 mA, 100 pF (FB break 51.1 deg or more); the pass-gate loop passes -180 deg with gain left at 50 uA into 100 pF at every corner (-39.6 deg at tt); Q of the output impedance 3.1 at ss_cold, 1 mA, 100 pF (307 Ohm at 15.8 MHz). Six recorded attempts in doc/design-notes.md; the best held 47.0 deg at every point but lost the supply rejection at 100 kHz (17 dB). Listed in signoff/pending |
 | S1 supply rejection at 100 kHz with a current-sink load | psr with the 10 mA compliant sink of benches/load.spice, fixed tail | 41.2 dB worst (ss_cold); the loop gain is about 22 dB there, and PG follows the rail through the second stage's PMOS mirror, so the pass device's gate-source ripple is 27 dB below the rail's (hand run at ss_cold) |
 | S2 calibration on a slow rail | rampup scenario 4: rail held 20 mV above the analog-ready threshold through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.03 mV at ss_cold (0.19 mV at tt, 0.22 mV at ff_hot); the 100 us ramp result is under R5 |

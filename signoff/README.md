@@ -8,7 +8,9 @@ signoff/pending lists what is not met or not built yet; CI prints it before the 
 
 ## Runs and time
 
-The last whole run of `.ci/run` on a clean clone, at commit 3b13597 on 8 cores, took 30 min 22 s, of which
+The last whole run of `.ci/run` on a clean clone, at commit 6a7ec16 on 8 cores, took 27 min 12 s, of which
+`signoff run signoff/zamreg.toml -j 8` took 1557 s (spec 1463 s, faults 94 s) and core 13 s, with the same
+figures as the run at 3b13597. That run took 30 min 22 s, of which
 `signoff run signoff/zamreg.toml -j 8` took 1748 s (spec 1638 s, faults 108 s) and core 10 s, with the same
 runs and the same figures as the run at 7dff7cf below (but for the model's 9.31 % against 9.33 %, after its
 pass-device fit took the model's own form); every bench took about 1.4 times as long (211 CPU-minutes against
