@@ -276,6 +276,11 @@ stage's mirror pole (its current into PG lags 31 deg at 100 MHz: 0.91 ns). With 
 and within 1.7 dB at 30 MHz. The fits' own residues are printed in the bench's log (pass device 2.4 % rms from 0.2 to 40 mA;
 PG's admittance within 1 % from 1 kHz to 63 MHz).
 
+**At the other corners the fit is looser at -40 C.** The rows compare the model at tt only, as the
+specification does; `signoff sim signoff/zamreg.toml model --corner ss_cold,ff_hot` (at 6a7ec16's code) fits
+and compares it at the two extremes too: 2.6 % at ff_hot, and 22.2 % at ss_cold, where the model's undershoot
+is the smaller one. The cause at ss_cold was not looked into; a model used there should be checked first.
+
 **The line record misses its limit: 31.3 mV against 18 mV.** The worst point is 0.14 us into a 1 us fall of
 the rail from 1.785 to 1.502 V (at 342 us of tests/cases/line_record.txt); the clock's bursts add to it but
 are not its cause. At 300 kHz to 1 MHz, where that edge's energy lies, the loop's gain is near one and the
