@@ -45,6 +45,13 @@ class Readers(unittest.TestCase):
         with self.assertRaises(zm.BenchError):
             zm.read_columns(write(self.folder, "e.txt", " 1 nan\n 2 3\n"), 2)
 
+    def test_single_row(self):
+        self.assertEqual(zm.read_columns(write(self.folder, "s.txt", " 1e6 -2 3\n"), 3, single=True), [1e6, -2, 3])
+        with self.assertRaises(zm.BenchError):
+            zm.read_columns(write(self.folder, "s2.txt", " 1 2 3\n 4 5 6\n"), 3, single=True)
+        with self.assertRaises(zm.BenchError):
+            zm.read_columns(write(self.folder, "s3.txt", " 1 2\n"), 3, single=True)
+
     def test_printed(self):
         path = write(self.folder, "log", "n1_op = 6.86e-01 from= 1e-05\nundershoot_mv = 1.87e+01\n")
         self.assertEqual(zm.read_printed(path, ["n1_op", "undershoot_mv"]), {"n1_op": 0.686, "undershoot_mv": 18.7})

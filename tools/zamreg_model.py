@@ -36,8 +36,9 @@ class BenchError(Exception):
 
 # --- reading simulator output -----------------------------------------------------------------------
 
-def read_columns(path, ncols):
-    """Numbers of a wrdata file: one row a point, exactly ncols columns, at least two rows."""
+def read_columns(path, ncols, single=False):
+    """Numbers of a wrdata file: one row a point, exactly ncols columns, at least two rows (or, single,
+    exactly one, given back as a list)."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: missing")
     rows = []
@@ -52,12 +53,14 @@ def read_columns(path, ncols):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise BenchError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < 2:
+    if single and len(rows) != 1:
+        raise BenchError(f"{path}: {len(rows)} rows, expected one")
+    if not single and len(rows) < 2:
         raise BenchError(f"{path}: fewer than two rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: a value is not finite")
-    return data
+    return data[0].tolist() if single else data
 
 
 def read_printed(log_path, names):
@@ -276,7 +279,13 @@ def fit_pass(vsg, vsd, i_d, i_min=2e-4, i_max=40e-3):
 # --- running ngspice -------------------------------------------------------------------------------
 
 def run_deck(workdir, deck, log_name):
+    """One deck of benches/model/, copied into the bench's folder and run there."""
     shutil.copy(os.path.join(DECKS, deck), os.path.join(workdir, deck))
+    return run_ngspice(workdir, deck, log_name)
+
+
+def run_ngspice(workdir, deck, log_name):
+    """ngspice in batch on a deck in workdir; a failed run or an error in its log fails the bench."""
     log = os.path.join(workdir, log_name)
     result = subprocess.run(["ngspice", "-b", deck, "-o", log_name], cwd=workdir,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -388,12 +397,12 @@ def characterise(env):
         vsd.append(vdd - data[:, 3])
         i_d.append(-data[:, 1])
     passdev = fit_pass(np.concatenate(vsg), np.concatenate(vsd), np.concatenate(i_d))
-    divider = _single_row(os.path.join(work, "divider.txt"), 4)
+    divider = read_columns(os.path.join(work, "divider.txt"), 4, single=True)
     ratio = divider[1] / op["vout_op"]
     r_total = op["vout_op"] / -divider[3]
     # one frequency, three complex currents: i(VPG), i(VVOUT), i(VVIN) as f re im each
-    cap_pg = _single_row(os.path.join(work, "pass_ac_pg.txt"), 9)
-    cap_out = _single_row(os.path.join(work, "pass_ac_vout.txt"), 9)
+    cap_pg = read_columns(os.path.join(work, "pass_ac_pg.txt"), 9, single=True)
+    cap_out = read_columns(os.path.join(work, "pass_ac_vout.txt"), 9, single=True)
     w1 = 2 * np.pi * 1e6
     # driving node j, the source at node i carries i(Vi) = j w C_ij: C from the imaginary parts
     cgg = -cap_pg[2] / w1
@@ -449,29 +458,13 @@ def cm2_from_netlist(netlist):
     if len(sizes) != 1 or None in sizes[0]:
         raise BenchError(f"{netlist}: expected one cap_cmim on PG, found {len(sizes)}")
     work = os.path.dirname(netlist)
-    deck = os.path.join(work, "cm2.spice")
     header = os.environ["SIGNOFF_HEADER"]
-    with open(deck, "w") as handle:
+    with open(os.path.join(work, "cm2.spice"), "w") as handle:
         handle.write(f"* Cm2 alone\n.include {header}\nXC A 0 cap_cmim w={sizes[0][0]} l={sizes[0][1]}\n"
                      "VA A 0 dc 0 ac 1\n.control\nac lin 1 1meg 1meg\nwrdata cm2.txt i(VA)\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "cm2.spice", "-o", "cm2.log"], cwd=work,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError("ngspice failed on cm2.spice")
-    data = _single_row(os.path.join(work, "cm2.txt"), 3)
+    run_ngspice(work, "cm2.spice", "cm2.log")
+    data = read_columns(os.path.join(work, "cm2.txt"), 3, single=True)
     return -data[2] / (2 * np.pi * 1e6)
-
-
-def _single_row(path, ncols):
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing")
-    rows = [line.split() for line in open(path) if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != ncols:
-        raise BenchError(f"{path}: expected one row of {ncols} numbers")
-    try:
-        return [float(x) for x in rows[0]]
-    except ValueError:
-        raise BenchError(f"{path}: not a number") from None
 
 
 def write_model_card(work, params):
