@@ -8,7 +8,9 @@ signoff/pending lists what is not met or not built yet; CI prints it before the 
 
 ## Runs and time
 
-The last whole run of `.ci/run` on a clean clone, at commit 6a7ec16 on 8 cores, took 27 min 12 s, of which
+The last whole run of `.ci/run` on a clean clone, at commit fccef75 on 8 cores, took 28 min 19 s (zamreg 1618 s,
+core 15 s) with the same figures as the run at 6a7ec16, from which README.md and doc/datasheet.md are taken.
+That run took 27 min 12 s, of which
 `signoff run signoff/zamreg.toml -j 8` took 1557 s (spec 1463 s, faults 94 s) and core 13 s, with the same
 figures as the run at 3b13597. That run took 30 min 22 s, of which
 `signoff run signoff/zamreg.toml -j 8` took 1748 s (spec 1638 s, faults 108 s) and core 10 s, with the same
