@@ -19,9 +19,10 @@ XMP2 N1 INB TAIL TAIL sg13_hv_pmos w=40u l=2u ng=4
 
 * mirror load
 * Wide enough (0.5 uA a square) to hold N1D near 0.78 V at ss_cold, where the comparator's PMOS
-* inputs still conduct; its 2.2 mV sigma is inside the trim range.
-XMN1 N1D N1D VSS VSS sg13_hv_nmos w=10u l=1u ng=1
-XMN2 N1 N1D VSS VSS sg13_hv_nmos w=10u l=1u ng=1
+* inputs still conduct. Each device's threshold sigma is 2.2 mV; the pair's difference referred to the
+* input is about 4.1 mV sigma, near half of the +-16 mV trim range at 3 sigma (doc/design_review.rst, D5).
+XMN1 N1D N1D VSS VSS sg13_hv_nmos w=10u l=1u ng=2
+XMN2 N1 N1D VSS VSS sg13_hv_nmos w=10u l=1u ng=2
 
 * equaliser
 XMEN N1 EQ_HV N1D VSS sg13_hv_nmos w=1u l=0.45u ng=1

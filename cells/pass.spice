@@ -5,6 +5,14 @@
 * 20 mA at VIN - VOUT = 0.28 V needs VSG = 1.10 V at ss_cold, so PG stays near 0.4 V there.
 XMP VOUT PG VIN VIN sg13_hv_pmos w=4000u l=0.45u ng=200
 
+* Cp across the pass device: 55 um square, about 4.5 pF
+* With 45 um the pass-gate loop's floor at ff_hot, 50 uA, 0 pF was 8.3 deg (a resonance near 100 kHz);
+* 55 um gives 10.5 deg or more, for 3 deg of margin at 50 uA, 100 pF.
+* It sits on the pass side of PG, so the loop bench's pass-gate break sees it in the pass device's
+* path: on the core side it formed a local loop Cp - VOUT - Cm1 - N1 - second stage with a
+* right-half-plane pole in the break's measurement. It splits PG from VOUT above the loop's UGF.
+XCP PG VOUT cap_cmim w=55u l=55u
+
 * divider 2R:R, three equal 40 kOhm units
 * 4 x 616 um: with 2 x 308 um units the ratio error at VOUT was 0.95 mV sigma (tt, 8 samples); four times
 * the area gave 0.30 mV, inside the 2 mV at 3 sigma that the output budget gives the divider.

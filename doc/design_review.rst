@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, in two rounds, by working concrete cases through it.
-The table keeps each case that held, its severity, the fix, and the test or run that covers it. The
+The plan was reviewed before any circuit existed, in two rounds, by working concrete cases through it,
+and its revised pass-gate drive a third time (R13 to R18). The redesigned cells were then read by a reviewer
+who had only the specification, the plan and the cells, and who simulated their own cases on the schematic
+(D1 to D11). The table keeps each case that held, its severity, the fix, and the test or run that covers it. The
 results of those runs are in doc/review.md.
 
 .. list-table::
@@ -66,6 +68,90 @@ results of those runs are in doc/review.md.
        compensation is unchanged, the core was drawn with it, and the rows are listed. As no redesigned
        loop landed, there was no redesign for a fresh reader to review
      - phase_margin (both breaks), pass_gate_floor, output_impedance_q, small_step_ringing
+   * - R13: with a low damping corner the 1 to 10 mA step holds VOUT low while M4's gate recovers
+     - high
+     - plan: f4 of 0.2 to 0.5 MHz and a pull-down of a fixed current less a copy of MN3's. Built: the
+       class-AB pull (10 uA less 1.5 copies of MN3, mirrored 2.5 times) and a slew boost; f4 is near 30
+       to 80 kHz, because a higher f4 takes the pass-gate floor below -18 deg (doc/design-notes.md). Not
+       fixed: the step misses, see D1
+     - load_step; lstep prints FB - VREF and M4's current at the undershoot
+   * - R14: with a low corner the start-up misses 20 us
+     - medium
+     - G4 recovers through its diode stack; the startup rows cover it
+     - startup (ss_cold at 20 mA into 100 pF is among its points), startup_light_unloaded (tt, 50 uA, 0 pF)
+   * - R15: PG's DC balance drifts with temperature
+     - medium
+     - M4's quiescent current is taken from PG by a replica sink (MN4S) on M4's own bias leg (MN8),
+       so the second stage carries only the difference (M4 runs 16 to 19 % below its copy)
+     - trim_edges prints the second stage's push and FB - VREF at both ends of the code; trim prints
+       FB - VREF per mismatch sample
+   * - R16: a series current cap does not pass gm4 unchanged
+     - medium
+     - no cap in series with M4
+     - loop prints M4's VSD, current and transconductance beside both margins
+   * - R17: the reviewer's weak-inversion pair (not held)
+     - low
+     - none needed; the UGF bound stays a check
+     - loop prints the UGF of each break
+   * - R18: a rail dip below the analog-ready threshold after ready restarts calibration
+     - low
+     - none: outside the rail's range
+     - rampup's dip scenarios; model_line and line_window_transistors
+   * - D1: the 1 to 10 mA step misses 80 mV and VOUT collapses at 1.5 V: M4 surges to 3.5 to 6 times its
+       quiescent current through Cm2, the class-AB pull reaches 25 uA and the boost trips only after N1
+       has fallen 110 to 190 mV
+     - high
+     - not fixed. Proposed: a one-sided clamp on G4 that bounds M4's push to about twice its quiescent
+       current, and a proportional pull-down from a low-impedance node in place of the relay boost
+     - load_step (lstep, every corner), listed
+   * - D2: the slew boost drives a 20 MHz limit cycle after the step
+     - high
+     - not fixed (MB was made 1u/0.5u, which shortened but did not end it); same proposal as D1
+     - lstep, load_release
+   * - D3: after a fast release G4 is pushed above VIN and M4 stays off for 20 to 46 us; with M4 off the
+       pass-gate margin is 6.9 deg at 50 uA, 100 pF
+     - high
+     - not fixed. Proposed: a one-sided fast return for G4 from above, and a bleed on VOUT above 1.25 V
+     - load_release (VOUT within 1 % from 10 us after each edge), listed where missed
+   * - D4: f4 (80 kHz, R4 Cm2 1.9 us) and Cp (4.5 pF) are outside the plan's figures, and the two levers
+       conflict: a high f4 takes the floor below -18 deg, a low one breaks the push and recovery
+     - medium
+     - the low f4 is kept and the conflict is written down (doc/design-notes.md); the plan is not the
+       project's to edit
+     - loop (pass_gate_floor, phase_margin), lstep
+   * - D5: the offset before trim is 5.8 mV sigma (15 seeds), 3 sigma near the +-16 mV trim range; the
+       amplifier's mirror MN1/MN2 dominates
+     - medium
+     - not fixed; proposed four times the mirror's area at the same W/L
+     - offset (16 samples) and trim (8 samples a corner); offset prints the offset before trim
+   * - D6: during calibration the boost pulls PG 195 mV below VIN against the pull-up, and VOUT leaks to
+       0.48 V on a 1 MOhm load at ff, 105 C
+     - medium
+     - not fixed; proposed an NMOS from Y to VSS gated by CAL_HV
+     - startup (vout_min_cal_v); a highest output during calibration is not printed yet
+   * - D7: after the calibration's release VOUT overshoots to 1.40 V (ff, 105 C, 50 uA) and settles in
+       3.9 to 5.9 us
+     - medium
+     - not fixed; within the start-up row's 20 us
+     - startup, startup_light_unloaded
+   * - D8: G4's nanoamp path makes the operating point unreliable; a 10 us transient fallback leaves M4 at
+       2.1 uA
+     - medium
+     - the fallback runs 60 us (signoff's spice init), and loop prints M4's current beside its margins
+     - loop, psr, zout at every corner (doc/design-notes.md, operating points)
+   * - D9: quiescent 120.5 uA at 1.8 V, over the 120 uA budget (limit 130 uA at tt)
+     - low
+     - none: the row is at tt, 1.65 V
+     - quiescent
+   * - D10: supply rejection above 1 MHz is 10 to 15 dB
+     - low
+     - none: the stretch row stays listed
+     - psr_1m, model_line, line_window_transistors
+   * - D11: size comments that did not match the cells (MB's current, MN3's, G4's excursion, M4 against
+       its copy, the mirror's sigma)
+     - low
+     - comments corrected to the measured figures
+     - reading the cells
    * - S2: a slowly ramping rail calibrates where the analog side cannot work and keeps the wrong code. The
        run showed it through a false analog-ready flag between 0.75 and 0.93 V of rail rather than through
        the tail's headroom

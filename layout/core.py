@@ -2,12 +2,13 @@
 
     $PYTHON_EXE layout/core.py build/gds/core.gds
 
-Devices are the kit's PCells (library SG13_dev). Floorplan, left to right above R4:
-column 1 holds the PMOS at VIN (ntap ring) over the NMOS of the second and damping stages and the
-switches (ptap ring); column 2 the input pair in its own well at TAIL over the mirror with XMN3; then
-Cm1 and Cm2 side by side. R4 runs straight under everything. Wiring: Metal1 up and down from the
-devices, Metal2 buses along each row, Metal3 trunks up and down, Metal4 lines across the band
-between the lower and the upper groups.
+Devices are the kit's PCells (library SG13_dev). Floorplan, bottom up: two rows across the whole block,
+M4 with its diode stack MKD in the middle (ntap ring), and above it the replica sink MN4S with MN8 and
+the stack MKS in the middle (ptap ring); over them on the left the second stage's NMOS and the switches
+beside the mirror with MN3, MN3B and MN3C (ptap rings), a band of Metal4 lines, and the PMOS at VIN
+beside the input pair in its own well at TAIL; on the right Cm1 and Cm2 side by side. Wiring: Metal1 up
+and down from the devices, Metal2 buses along each row, Metal3 trunks up and down, Metal4 lines across
+the band. Cm1 meets its two lines at its left edge; Cm2 drops onto the buses of the MN4S row below it.
 """
 
 import os
@@ -21,33 +22,42 @@ sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the PCell library SG13_dev
 
 # --- Device sizes (um): width, length, fingers, as in cells/*.spice ----------------------------
+# Mirrors are drawn in one finger width, that of the first device named: LVS compares total widths.
 MPB = (10, 2, 1)      # ea.spice XMPB, tail mirror input
-MPT = (20, 2, 2)      # ea.spice XMPT, tail
+MPT = (20, 2, 2)      # ea.spice XMPT, tail, in MPB's finger either side of it
 MSW = (1, 0.45, 1)    # ea.spice XMSF XMSC XMSR, input mux
 MP12 = (40, 2, 4)     # ea.spice XMP1 XMP2, input pair: one finger a unit, common centroid
-MN12 = (10, 1, 1)     # ea.spice XMN1 XMN2, mirror: drawn as MIRROR_UNITS fingers each
+MN12 = (10, 1, 2)     # ea.spice XMN1 XMN2, mirror: drawn as MIRROR_UNITS fingers each
 MEQ = (1, 0.45, 1)    # ea.spice XMEN XMEP, equaliser
-MN3 = (20, 1, 2)      # second_stage.spice XMN3, in fingers of the mirror's unit width
-MP3 = (10, 0.5, 1)    # second_stage.spice XMP3
-MP4 = (30, 0.5, 3)    # second_stage.spice XMP4
-MP67 = (10, 2, 1)     # second_stage.spice XMP6 XMP7
-MN6 = (4, 1, 1)       # second_stage.spice XMN6
-MN5 = (12, 1, 2)      # second_stage.spice XMN5
-MP89 = (10, 2, 1)     # dfc.spice XMP8 XMP9
-MN8 = (4, 1, 1)       # dfc.spice XMN8
-MN4 = (12, 1, 2)      # dfc.spice XM4
-R4 = (0.5, 192)       # dfc.spice XR4, rppd, drawn straight
-CM2 = (36, 36)        # dfc.spice XCM2, cap_cmim
-CM1 = (40, 40)        # core.spice XCM1, cap_cmim
+MN3 = (10, 1, 2)      # second_stage.spice XMN3, in the mirror's finger, half on each side of it
+MN3B = (15, 1, 3)     # second_stage.spice XMN3B, in the mirror's finger, left of MN3
+MN3C = (5, 1, 1)      # second_stage.spice XMN3C, in the mirror's finger, right of MN3
+MP3 = (5, 0.5, 1)     # second_stage.spice XMP3, push mirror input
+MP4 = (10, 0.5, 2)    # second_stage.spice XMP4, in MP3's finger either side of it
+MP6 = (10, 2, 1)      # second_stage.spice XMP6
+MP7 = (20, 2, 2)      # second_stage.spice XMP7, in MP6's finger either side of it
+MP7B = (1.2, 2, 1)    # second_stage.spice XMP7B, slew boost
+MNX = (2, 0.5, 2)     # second_stage.spice XMNX, pull mirror input
+MN5 = (5, 0.5, 5)     # second_stage.spice XMN5, in MNX's finger, common centroid with it
+MB = (1, 0.5, 1)      # second_stage.spice XMB, slew boost
+MP8 = (16, 1, 2)      # dfc.spice XMP8
+MP9 = (16, 1, 2)      # dfc.spice XMP9, in MP8's finger, common centroid
+MN8 = (16, 1, 16)     # dfc.spice XMN8, half on each side of the MKS stack
+M4 = (128, 1, 128)    # dfc.spice XM4, half on each side of the MKD stack
+MKD = (1, 1, 4)       # dfc.spice XMKD1..4: four in series, each sharing a diffusion with the next
+MKS = (1, 1, 4)       # dfc.spice XMKS1..4, likewise
+MN4S = (128, 1, 128)  # dfc.spice XMN4S, half on each side of MN8 and the MKS stack
+CM2 = (52, 52)        # dfc.spice XCM2, cap_cmim
+CM1 = (52, 52)        # core.spice XCM1, cap_cmim
 MCN = (10, 0.45, 2)   # core.spice XMCN, Cm1 cut switch
 MCP = (20, 0.45, 4)   # core.spice XMCP, Cm1 cut switch
 MIRROR_UNITS = 2      # fingers of XMN1 and of XMN2
 
 PORTS = "VIN VSS VREF FB VOUT PG N1 N1D CAL_HV CALB_HV EQ_HV EQB_HV IB_EA IB_SS IB_DFC".split()
-# nets on Metal4 lines in the band between lower and upper groups, bottom first; the first four reach
-# the capacitors, whose bottom edges sit above them. N1 lies between CMV (Cm1's other plate) and TAIL,
+# nets on Metal4 lines in the band between lower and upper groups, bottom first; the first three reach
+# the trunks up from the rows, CMV and N1 reach Cm1. N1 lies between CMV (Cm1's other plate) and TAIL,
 # away from PG, which the second stage drives in phase with N1.
-LINES = "G4 PG CMV N1 TAIL CAL_HV N1D INA INB D3 VOUT D6 D8 VIN".split()
+LINES = "PG D8 VIN CMV N1 TAIL CAL_HV N1D INA INB D3 X Y VOUT".split()
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
      "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
@@ -95,35 +105,75 @@ def um(v):
     return f"{v:g}u"
 
 
+def unit(size, width):
+    """One finger `width` wide of a device of size (w, l, ng), and how many of them make it up."""
+    n = round(size[0] / width)
+    assert n > 0 and abs(n * width - size[0]) < 1e-9, f"{size} is no whole number of {width} um fingers"
+    return (width, size[1], 1), n
+
+
+def centred(a, na, b, nb):
+    """na fingers a and nb fingers b in a row, both centred on its middle: two halves that mirror
+    each other, an odd finger in the middle, a's fingers spread from the middle out."""
+    assert na % 2 == 0 or nb % 2 == 0, "two odd counts have no common centroid in one row"
+    ha, hb = na // 2, nb // 2
+    half = [b] * (ha + hb)
+    for i in range(ha):
+        half[ha + hb - 1 - i * (ha + hb) // ha] = a
+    return half + ([a] if na % 2 else [b] if nb % 2 else []) + half[::-1]
+
+
+def mirror_pair(a, a_nets, b, b_nets):
+    """Mirror devices a and b in a's finger, common centroid."""
+    (ua, na), (ub, nb) = unit(a, a[0] / a[2]), unit(b, a[0] / a[2])
+    return centred(ua + a_nets, na, ub + b_nets, nb)
+
+
+def halves(size, nets):
+    """A device of an even number of fingers as two devices of half its size."""
+    assert size[2] % 2 == 0
+    return (size[0] / 2, size[1], size[2] // 2) + nets
+
 
 class Group:
     """One row of devices in a tap ring, Metal2 buses above (sources, drains) and below (gates).
 
-    devices: (w, l, ng, source, gate, drain); tracks: nets on each bus track, "|" between tracks.
-    Nets of the ring itself run straight to it on Metal1."""
+    devices: (w, l, ng, source, gate, drain), or (w, l, n, first, gate, last, "series") for n devices
+    in series that share their inner diffusions, which get no wire; tracks: nets on each bus track,
+    "|" between tracks. Nets of the ring itself run straight to it on Metal1."""
 
     def __init__(self, name, kind, ring_net, devices, top_tracks, bottom_tracks):
         self.name, self.cell, self.ring_net, self.points = name, ly.create_cell(name), ring_net, {}
         pmos = kind == "pmosHV"
         tops = [t.split() for t in top_tracks.split("|")]
         bots = [t.split() for t in bottom_tracks.split("|")] if bottom_tracks else []
-        x, height, pads, strips = 0.0, 0.0, [], []
-        for w, l, ng, s, g, d in devices:
-            c = put(self.cell, kind, x, 0, w=um(w), l=um(l), ng=ng)
-            poly = shapes(c, "GatPoly")
-            for k, b in enumerate(shapes(c, "Metal1")):
-                strips.append((b.center().x + x, w / ng, (s, d)[k % 2]))
-            if ng > 1:   # one poly strap below the fingers
-                box(self.cell, "GatPoly", poly[0].left + x, -0.48, poly[-1].right + x, -0.18)
-            gx = round(x + (poly[0].left + poly[-1].right) / 2, 2)
+        x, height, pads, strips, self.gates = 0.0, 0.0, [], [], []
+        for w, l, ng, s, g, d, *series in devices:
+            c = pcell(kind, w=um(w), l=um(l), ng=1 if series else ng)
+            m1 = [b.center().x for b in shapes(c, "Metal1")]
+            if series:   # one single-finger device every finger pitch, so neighbours share a diffusion
+                offsets = [k * (m1[1] - m1[0]) for k in range(ng)]
+                xs, nets, h = [m1[0]] + [m1[1] + o for o in offsets], [s] + [None] * (ng - 1) + [d], w
+            else:
+                offsets, xs, nets, h = [0.0], m1, [(s, d)[k % 2] for k in range(len(m1))], w / ng
+            for o in offsets:
+                put(self.cell, kind, x + o, 0, w=um(w), l=um(l), ng=1 if series else ng)
+            strips += [(sx + x, h, net) for sx, net in zip(xs, nets) if net]
+            poly = [b.moved(o + x, 0) for o in offsets for b in shapes(c, "GatPoly")]
+            if len(poly) > 1:   # one poly strap below the fingers
+                box(self.cell, "GatPoly", poly[0].left, -0.48, poly[-1].right, -0.18)
+            gx = round((poly[0].left + poly[-1].right) / 2, 2)
             box(self.cell, "GatPoly", gx - 0.15, -0.63, gx + 0.15, -0.18)
             via(self.cell, gx, -0.48, "GatPoly", "Metal1")
             pads.append((gx, g))
-            x += max(b.width() for b in shapes(c, "Activ")) + 0.8
-            height = max(height, w / ng)
+            self.gates.append(gx)
+            x += offsets[-1] + max(b.width() for b in shapes(c, "Activ")) + 0.8
+            height = max(height, h)
         self.width = x - 0.8
         ytop = [height + 0.9 + 0.8 * i for i in range(len(tops))]
         ybot = [-1.4 - 0.8 * i for i in range(len(bots))]
+        self.tracks = {n: y for t, y in zip(tops, ytop) for n in t}
+        self.gate_tracks = {n: y for t, y in zip(bots, ybot) for n in t}
         tw = 1.0 if pmos else 0.78   # an ntap1 at least 1 um wide (NBL.a)
         y0, y1 = (ybot[-1] if ybot else -0.6) - 0.9 - tw, ytop[-1] + 0.9
         x0, x1 = -1.4 - tw, self.width + 1.4
@@ -139,17 +189,16 @@ class Group:
             box(self.cell, "Metal1", bx0 + e, by0 + e, bx1 - e, by1 - e)
         if pmos:
             box(self.cell, "NWell", x0 - 0.7, y0 - 0.7, x1 + tw + 0.7, y1 + tw + 0.7)
-        track = lambda tracks, net: [i for i, t in enumerate(tracks) if net in t][0]
         for sx, h, net in strips:
             if net == ring_net:
                 box(self.cell, "Metal1", sx - 0.08, h, sx + 0.08, b[1])
             else:
-                self.connect(net, sx, ytop[track(tops, net)], h)
+                self.connect(net, sx, self.tracks[net], h)
         for gx, net in pads:
             if net == ring_net:
                 box(self.cell, "Metal1", gx - 0.1, -0.48, gx + 0.1, b[0])
             else:
-                self.connect(net, gx, ybot[track(bots, net)], -0.48)
+                self.connect(net, gx, self.gate_tracks[net], -0.48)
 
     def connect(self, net, x, y, y_from):
         box(self.cell, "Metal1", x - 0.08, y_from, x + 0.08, y)
@@ -164,6 +213,9 @@ class Group:
         self.ring = (r[0] + dx, r[1] + dy, r[2] + dx, r[3] + dy)
         self.bars = (b[0] + dy, b[1] + dy, b[2] + dx, b[3] + dx)
         self.points = {n: [(px + dx, py + dy) for px, py in p] for n, p in self.points.items()}
+        self.tracks = {n: y + dy for n, y in self.tracks.items()}
+        self.gate_tracks = {n: y + dy for n, y in self.gate_tracks.items()}
+        self.gates = [gx + dx for gx in self.gates]
         return self
 
 
@@ -171,10 +223,10 @@ M2_BUSES, M3_TRUNKS = [], []   # (y, x0, x1, net) and (x, y0, y1, net), checked 
 
 
 def buses(group, trunks):
-    """Metal2 bus of each net on each track of a group, stretched to the net's trunk."""
+    """Metal2 bus of each net on each track of a group, stretched to the net's trunks."""
     for net, pts in group.points.items():
         for y in sorted({py for _, py in pts}):
-            xs = [px for px, py in pts if py == y] + ([trunks[net]] if net in trunks else [])
+            xs = [px for px, py in pts if py == y] + trunks.get(net, [])
             h = 0.15 if max(xs) - min(xs) > 0.3 else 0.26   # a lone via's bus: M2.d
             box(top, "Metal2", min(xs) - 0.145, y - h, max(xs) + 0.145, y + h)
             for o in M2_BUSES:
@@ -183,16 +235,20 @@ def buses(group, trunks):
             M2_BUSES.append((y, min(xs) - 0.145, max(xs) + 0.145, net))
 
 
+def free(net, x, ys):
+    return all(o[3] == net or abs(o[0] - x) >= 0.65 or o[1] >= max(ys) + 0.5 or min(ys) >= o[2] + 0.5
+               for o in M3_TRUNKS)
+
+
 def trunk(net, x, ys, vias):
     """Metal3 from the lowest to the highest of ys, with a via stack from `vias` at each y."""
-    y0, y1 = min(ys), max(ys)
-    for o in M3_TRUNKS:
-        if o[3] != net and abs(o[0] - x) < 0.65 and o[1] < y1 + 0.5 and y0 < o[2] + 0.5:
-            raise SystemExit(f"Metal3 trunks {net} and {o[3]} clash at x = {x:.2f}")
-    M3_TRUNKS.append((x, y0, y1, net))
-    box(top, "Metal3", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
+    if not free(net, x, ys):
+        raise SystemExit(f"Metal3 trunk {net} clashes with another at x = {x:.2f}")
+    M3_TRUNKS.append((x, min(ys), max(ys), net))
+    box(top, "Metal3", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
     for y, layer in zip(ys, vias):
         via(top, x, y, "Metal3", "Metal4") if layer == "Metal4" else via(top, x, y, layer, "Metal3")
+    return x
 
 
 def label(layer, x, y, net):
@@ -201,10 +257,9 @@ def label(layer, x, y, net):
     top.shapes(index).insert(db.DText(net, db.DTrans(x, y)))
 
 
-# --- The four groups ---------------------------------------------------------------------------
+# --- The six groups ----------------------------------------------------------------------------
 pair_fingers, mirror_w = MP12[2], MN12[0] / MIRROR_UNITS
-mn3_fingers = round(MN3[0] / mirror_w)
-assert pair_fingers % 2 == 0 and mn3_fingers % 2 == 0 and abs(mn3_fingers * mirror_w - MN3[0]) < 1e-9
+assert pair_fingers % 2 == 0
 
 # input pair, one finger a unit: dummy A B B A A B B A dummy, all fingers the same way round
 p_unit = (MP12[0] / pair_fingers, MP12[1], 1)
@@ -212,35 +267,58 @@ pA, pB, pD = p_unit + ("TAIL", "INA", "N1D"), p_unit + ("TAIL", "INB", "N1"), p_
 pair = Group("pair", "pmosHV", "TAIL", [pD] + [pA, pB, pB, pA] * (pair_fingers // 2) + [pD],
              "N1D | N1", "INA | INB")
 
-# mirror A B B A between the halves of XMN3, in units of the same width and length
-m_unit = (mirror_w, MN12[1], 1)
-mA, mB = m_unit + ("VSS", "N1D", "N1D"), m_unit + ("VSS", "N1D", "N1")
-m3, mD = m_unit + ("VSS", "N1", "D3"), m_unit + ("VSS",) * 3
-core = ([mA, mB] * MIRROR_UNITS)[:MIRROR_UNITS] + ([mB, mA] * MIRROR_UNITS)[:MIRROR_UNITS]
-mirror = Group("mirror", "nmosHV", "VSS", [mD] + [m3] * (mn3_fingers // 2) + core
-               + [m3] * (mn3_fingers // 2) + [mD], "D3 | N1D | N1", "N1D | N1")
+# mirror A B B A between the halves of XMN3, XMN3B to the left and XMN3C to the right, all in units of
+# the mirror's width and length
+(m_unit, n12), (_, n3), (_, n3b), (_, n3c) = (unit(s, mirror_w) for s in (MN12, MN3, MN3B, MN3C))
+assert n3 % 2 == 0
+m3 = [m_unit + ("VSS", "N1", "D3")] * (n3 // 2)
+mirror = Group("mirror", "nmosHV", "VSS", [m_unit + ("VSS",) * 3] + [m_unit + ("VSS", "N1", "X")] * n3b + m3
+               + centred(m_unit + ("VSS", "N1D", "N1"), n12, m_unit + ("VSS", "N1D", "N1D"), n12) + m3
+               + [m_unit + ("VSS", "N1", "Y")] * n3c + [m_unit + ("VSS",) * 3],
+               "X D3 Y | N1D | N1", "N1D | N1")
 
-pvin = Group("pvin", "pmosHV", "VIN", [
-    MPB + ("VIN", "IB_EA", "IB_EA"), MPT + ("VIN", "IB_EA", "TAIL"),
-    MP67 + ("VIN", "IB_SS", "IB_SS"), MP67 + ("VIN", "IB_SS", "D6"),
-    MP89 + ("VIN", "IB_DFC", "IB_DFC"), MP89 + ("VIN", "IB_DFC", "D8"),
-    MP3 + ("VIN", "D3", "D3"), MP4 + ("VIN", "D3", "PG"),
-    MEQ + ("N1D", "EQB_HV", "N1"), MCP + ("CMV", "CAL_HV", "VOUT")],
-    "IB_EA TAIL IB_SS D6 IB_DFC D8 D3 PG N1D CMV | N1 VOUT", "IB_EA IB_SS IB_DFC D3 EQB_HV CAL_HV")
+pvin = Group("pvin", "pmosHV", "VIN",
+             mirror_pair(MPB, ("VIN", "IB_EA", "IB_EA"), MPT, ("VIN", "IB_EA", "TAIL"))
+             + mirror_pair(MP6, ("VIN", "IB_SS", "IB_SS"), MP7, ("VIN", "IB_SS", "X"))
+             + [MP7B + ("VIN", "IB_SS", "Y")]
+             + mirror_pair(MP8, ("VIN", "IB_DFC", "IB_DFC"), MP9, ("VIN", "IB_DFC", "D8"))
+             + mirror_pair(MP3, ("VIN", "D3", "D3"), MP4, ("VIN", "D3", "PG"))
+             + [MEQ + ("N1D", "EQB_HV", "N1"), MCP + ("CMV", "CAL_HV", "VOUT")],
+             "TAIL X Y D8 PG N1D N1 CMV | IB_EA IB_SS IB_DFC D3 VOUT",
+             "IB_EA IB_SS IB_DFC D3 EQB_HV CAL_HV")
 
-nmisc = Group("nmisc", "nmosHV", "VSS", [
-    MN6 + ("VSS", "D6", "D6"), MN5 + ("VSS", "D6", "PG"), MN4 + ("VSS", "G4", "PG"),
-    MN8 + ("VSS", "D8", "D8"), MCN + ("CMV", "CALB_HV", "VOUT"),
-    MSW + ("FB", "CALB_HV", "INA"), MSW + ("INA", "CAL_HV", "VREF"), MSW + ("VREF", "VIN", "INB"),
-    MEQ + ("N1", "EQ_HV", "N1D")],
-    "D6 PG D8 CMV FB INA VREF INB N1 N1D | VOUT", "D6 G4 D8 CALB_HV CAL_HV VIN EQ_HV")
+nmisc = Group("nmisc", "nmosHV", "VSS",
+              mirror_pair(MNX, ("VSS", "X", "X"), MN5, ("VSS", "X", "PG"))
+              + [MB + ("VSS", "Y", "PG"), MCN + ("CMV", "CALB_HV", "VOUT"),
+                 MSW + ("FB", "CALB_HV", "INA"), MSW + ("INA", "CAL_HV", "VREF"),
+                 MSW + ("VREF", "VIN", "INB"), MEQ + ("N1", "EQ_HV", "N1D")],
+              "PG CMV FB INA VREF INB N1 N1D | X VOUT", "X Y CALB_HV CAL_HV VIN EQ_HV")
+
+# the damping stage's mirrors in fingers of one size: M4 : MKD at VIN and MN4S : MN8 : MKS at VSS, each
+# stack in the middle of its row and over the other, with a dummy finger at each end
+p_dummy = (M4[0] / M4[2], M4[1], 1) + ("VIN",) * 3
+n_dummy = (MN4S[0] / MN4S[2], MN4S[1], 1) + ("VSS",) * 3
+m4_row = Group("m4_row", "pmosHV", "VIN",
+               [p_dummy, halves(M4, ("VIN", "G4", "PG")), MKD + ("VIN", "G4", "G4", "series"),
+                halves(M4, ("VIN", "G4", "PG")), p_dummy],
+               "PG | G4", "G4")
+mn4s_row = Group("mn4s_row", "nmosHV", "VSS",
+                 [n_dummy, halves(MN4S, ("VSS", "D8", "PG")), halves(MN8, ("VSS", "D8", "D8")),
+                  MKS + ("G4", "D8", "VSS", "series"), halves(MN8, ("VSS", "D8", "D8")),
+                  halves(MN4S, ("VSS", "D8", "PG")), n_dummy],
+                 "PG | G4 | D8", "D8")
 
 # --- Floorplan ---------------------------------------------------------------------------------
-Y_R4, BASE = 1.0, 2.6                       # R4's axis; lower rings start above it
-nmisc.place(1.0, BASE)
+# the two rows centred on one axis; between an ntap and a ptap ring the well's 0.7 um and NW.f1's 0.62
+rows_w = max(g.ring[2] - g.ring[0] for g in (m4_row, mn4s_row))
+axis = 1.0 + rows_w / 2
+m4_row.place(axis - (m4_row.ring[2] - m4_row.ring[0]) / 2, 1.0)
+mn4s_row.place(axis - (mn4s_row.ring[2] - mn4s_row.ring[0]) / 2, m4_row.ring[3] + 0.7 + 1.2)
+base = mn4s_row.ring[3] + 1.0
+nmisc.place(1.0, base)
 # column 2 starts past the wider ring of column 1, both wells (0.7 um beyond a ring) and NW.b1 (1.8 um)
 col1 = 1.0 + max(g.ring[2] - g.ring[0] for g in (nmisc, pvin)) + 0.7 + 2.0 + 0.7
-mirror.place(col1, BASE)
+mirror.place(col1, base)
 band = max(nmisc.ring[3], mirror.ring[3]) + 1.0
 LINE_Y = {net: round(band + 0.5 + 0.9 * i, 2) for i, net in enumerate(LINES)}
 upper = band + 0.9 * len(LINES) + 1.0
@@ -248,15 +326,9 @@ pvin.place(1.0, upper)
 pair.place(col1, upper)
 groups = [nmisc, mirror, pvin, pair]
 
-# trunks: one for each net and group that meets a line or has buses above and below its devices
+# trunks of the four upper left groups: one for each net and group that meets a line or has buses
+# above and below its devices, at the nearest free place to the middle of its connections
 line_x = {}
-
-
-def free(net, x, ys):
-    return all(o[3] == net or abs(o[0] - x) >= 0.65 or o[1] >= max(ys) + 0.5 or min(ys) >= o[2] + 0.5
-               for o in M3_TRUNKS)
-
-
 for g in groups:
     plan = {}
     for net, pts in g.points.items():
@@ -269,60 +341,66 @@ for g in groups:
     for net, (ys, layers, xs) in plan.items():
         if net in LINES:
             ys, layers = ys + [LINE_Y[net]], layers + ["Metal4"]
-        if net == "D8" and g is nmisc:   # down to R4's end, which will sit under this trunk
-            ys, layers = ys + [Y_R4], layers + ["Metal2"]
-        mean = sum(xs) / len(xs)   # the nearest free place to the middle of the net's connections
+        mean = sum(xs) / len(xs)
         x = min((c + dx for c in xs for dx in (0, -0.7, 0.7) if free(net, c + dx, ys)),
                 key=lambda c: abs(c - mean))
-        trunk(net, x, ys, layers)
-        trunks[net] = x
+        trunks[net] = [trunk(net, x, ys, layers)]
         if net in LINES:
             line_x.setdefault(net, []).append(x)
     buses(g, trunks)
-d8_x = [t[0] for t in M3_TRUNKS if t[3] == "D8" and t[1] <= Y_R4][0]
 
-# R4, straight along the bottom from the block's left edge; D8 reaches its near end on Metal2
-r4 = pcell("rppd", w=um(R4[0]), l=um(R4[1]), b=0)
-heads = sorted(b.dbbox().center().y for b in r4.shapes(ly.layer(*L["Metal1"])).each())
-top.insert(db.DCellInstArray(r4.cell_index(), db.DTrans(3, False, 1.3 - heads[0], Y_R4 + R4[0] / 2)))
-r4_end = 1.3 + heads[1] - heads[0]
-via(top, 1.3, Y_R4, "Metal1", "Metal2")
-box(top, "Metal2", 1.3, Y_R4 - 0.15, d8_x, Y_R4 + 0.15)
+# the rows: PG joined over each half of M4, G4 over the stacks, D8 at the left half of MN8; PG, D8
+# and VIN up to their lines in a column between the upper groups and Cm1
+gap_x = max(pair.ring[2], mirror.ring[2]) + 0.7 + 1.0
+p, n = m4_row, mn4s_row
+pg = [trunk("PG", x, [p.tracks["PG"], n.tracks["PG"]], ["Metal2"] * 2) for x in (p.gates[1], p.gates[3])]
+g4 = trunk("G4", p.gates[2], [p.gate_tracks["G4"], p.tracks["G4"], n.tracks["G4"]], ["Metal2"] * 3)
+p_trunks = {"PG": pg, "G4": [g4]}
+n_trunks = {"PG": pg + [trunk("PG", gap_x, [n.tracks["PG"], LINE_Y["PG"]], ["Metal2", "Metal4"])],
+            "G4": [g4],
+            "D8": [trunk("D8", n.gates[2], [n.gate_tracks["D8"], n.tracks["D8"]], ["Metal2"] * 2),
+                   trunk("D8", gap_x + 0.7, [n.gate_tracks["D8"], LINE_Y["D8"]], ["Metal2", "Metal4"])]}
+trunk("VIN", gap_x + 1.4, [p.bars[1], LINE_Y["VIN"]], ["Metal1", "Metal4"])
+for net in ("PG", "D8", "VIN"):
+    line_x[net].append(gap_x + 0.7 * ("PG", "D8", "VIN").index(net))
 
-# Cm1 and Cm2 side by side, next to column 2
-cap_y = max(LINE_Y[n] for n in LINES[:4]) + 3.0
-cm1_x = pair.ring[2] + 3.0 + 0.6
+# Cm1 right of the column, Cm2 right of Cm1, both just above the MN4S row
+cap_y = n.ring[3] + 1.5
+cmv_x = gap_x + 1.4 + 2.0                  # the top plate's via, clear of the bottom plate's tab
+n1_x = cmv_x + 2.0
+cm1_x = n1_x + 1.6
 cm2_x = cm1_x + CM1[0] + 0.6 + 3.0 + 0.6
+assert cap_y + 1.5 < LINE_Y["CMV"] and LINE_Y["N1"] < cap_y + CM1[1] - 1.5
 put(top, "cmim", cm1_x, cap_y, w=um(CM1[0]), l=um(CM1[1]))
 put(top, "cmim", cm2_x, cap_y, w=um(CM2[0]), l=um(CM2[1]))
 
+# Cm1: the bottom plate (N1) out to the left on Metal5, the top plate (CMV) on TopMetal1
+box(top, "Metal5", n1_x - 0.35, LINE_Y["N1"] - 0.3, cm1_x, LINE_Y["N1"] + 0.3)
+via(top, n1_x, LINE_Y["N1"], "Metal4", "Metal5", 2)
+box(top, "TopMetal1", cmv_x - 1.0, LINE_Y["CMV"] - 1.0, cm1_x + 1.0, LINE_Y["CMV"] + 1.0)
+via(top, cmv_x, LINE_Y["CMV"], "Metal4", "TopMetal1")
+line_x["N1"].append(n1_x), line_x["CMV"].append(cmv_x)
 
-def bottom_tab(x, y):
-    """Metal5 from a capacitor's bottom plate down to y, with a via stack to Metal4 there."""
-    box(top, "Metal5", x - 1.0, y - 0.4, x + 1.0, cap_y)
-    via(top, x, y, "Metal4", "Metal5", 2)
-
-
-def top_tab(x, y):
-    """TopMetal1 from a capacitor's top plate down past its bottom plate to a via stack at y."""
-    box(top, "TopMetal1", x - 1.0, y, x + 1.0, cap_y + 1.0)
-    via(top, x, y, "Metal4", "TopMetal1")
-
-
-bottom_tab(cm1_x + 2.0, LINE_Y["N1"]), line_x["N1"].append(cm1_x + 2.0)
-top_tab(cm1_x + 8.0, LINE_Y["CMV"]), line_x["CMV"].append(cm1_x + 8.0)
-top_tab(cm2_x + 4.0, LINE_Y["PG"]), line_x["PG"].append(cm2_x + 4.0)
-bottom_tab(cm2_x + CM2[0] - 2.0, LINE_Y["G4"]), line_x["G4"].append(r4_end)
-box(top, "Metal4", r4_end - 0.2, Y_R4, r4_end + 0.2, LINE_Y["G4"])   # no other line gets this far
-via(top, r4_end, Y_R4, "Metal1", "Metal4")
+# Cm2: down onto the MN4S row's buses, the top plate (PG) on TopMetal1, the bottom plate (G4) on Metal5
+pg2_x, g42_x = cm2_x + 4.0, cm2_x + CM2[0] - 4.0
+box(top, "TopMetal1", pg2_x - 1.0, n.tracks["PG"], pg2_x + 1.0, cap_y + 1.0)
+via(top, pg2_x, n.tracks["PG"], "Metal2", "TopMetal1")
+box(top, "Metal5", g42_x - 1.0, n.tracks["G4"] - 0.4, g42_x + 1.0, cap_y)
+via(top, g42_x, n.tracks["G4"], "Metal2", "Metal5")
+n_trunks["PG"].append(pg2_x), n_trunks["G4"].append(g42_x)
+buses(p, p_trunks)
+buses(n, n_trunks)
 
 for net, xs in line_x.items():
     y = LINE_Y[net]
     box(top, "Metal4", min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
 
-# the two VSS rings joined, and one thick-oxide marker over every transistor
-box(top, "Metal1", nmisc.bars[3], nmisc.bars[0] - 0.3, mirror.bars[2], nmisc.bars[0] + 0.3)
-box(top, "ThickGateOx", 0.0, BASE - 1.0, pair.ring[2] + 1.4, pair.ring[3] + 1.4)
+# the VSS rings joined on Metal1, and one thick-oxide marker over every transistor
+for g in (nmisc, mirror):
+    for x in (g.bars[2], g.bars[3]):
+        box(top, "Metal1", x - 0.3, n.bars[1], x + 0.3, g.bars[0])
+right = max(g.ring[2] for g in groups + [p, n])
+box(top, "ThickGateOx", 0.0, p.ring[1] - 1.4, right + 1.4, max(pvin.ring[3], pair.ring[3]) + 1.4)
 
 # --- Ports: on a Metal4 line, else a Metal3 trunk, else a Metal2 bus --------------------------
 for net in PORTS:

@@ -1,11 +1,17 @@
 // zamreg: behavioural model of the regulator while it regulates (cal = 0, code held).
 //
 // Three stages after Leung and Mok's damping-factor-control LDO: the amplifier is a transconductor
-// into N1 (the dominant node, with Cm1 from VOUT), the second stage a current source from the rail
-// into PG set by V(N1), the damping stage a sink on PG whose gate G4 follows PG through Cm2 above
-// 1/(2 pi R4 Cm2), and the pass device a PMOS from VIN to VOUT with its gate capacitances.
+// into N1 (the dominant node, with Cm1 from VOUT); the second stage is class AB into PG, a push from
+// VIN (MN3 mirrored 1:2 by MP4) and a pull to VSS that grows as N1 falls (a fixed current less 1.5
+// copies of MN3, mirrored onto PG by MN5), with a slew boost MB that a comparator node Y turns on once
+// N1 has fallen past its range; the damping stage is on VIN: M4, a PMOS from VIN into PG, whose gate G4
+// follows PG through Cm2 above f4 = gk / (2 pi Cm2), gk being the conductance of the diode that holds
+// G4 to VIN (a 1/nk copy of M4 on a fixed sink); a replica sink takes M4's DC current from PG. The pull
+// follows fast changes of the rail (its mirror's gate lags VIN). The pass device is a PMOS from VIN to
+// VOUT with its gate capacitances, Cp (PG to VOUT) in its cgd.
 // Every parameter is fitted by tools/zamreg_model.py to block simulations of the transistors at the
-// same corner (the amplifier and second stage on the extracted core); the defaults are tt values.
+// same corner (the amplifier, second stage and damping stage on the extracted core), but for the two
+// headroom widths vsat and vdsat and Y's capacitance cy (iy / cy is fitted); the defaults are tt values.
 // Continuous time only: OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly.
 
 `include "disciplines.vams"
@@ -13,10 +19,12 @@
 module zamreg_model(vin, vss, vref, vout);
     inout vin, vss, vref, vout;
     electrical vin, vss, vref, vout;
-    electrical n1, n1x, pg, g4, fb, cmv;
+    electrical n1, n1x, pg, g4, y, ra, rb, fb, fbx, cmv;
 
-    // amplifier: i1 = itail tanh(gm1 (V(FB) - V(VREF) - vos) / itail) into N1, r1 || c1 at N1
+    // amplifier: i1 = itail tanh(gm1 (V(FBX) - V(VREF) - vos) / itail) into N1, r1 || c1 at N1,
+    // FBX lagging FB by the amplifier's own poles (its mirror), tau1
     parameter real gm1   = 60e-6  from (0:inf);  // S, pair's transconductance at N1
+    parameter real tau1  = 3e-9   from (0:inf);  // s
     parameter real itail = 10e-6  from (0:inf);  // A, the most the pair can steer
     parameter real vos   = 0.0;                  // V, input-referred offset with the code held
     parameter real r1    = 5e6    from (0:inf);  // Ohm, output resistance at N1
@@ -26,25 +34,53 @@ module zamreg_model(vin, vss, vref, vout);
     parameter real n1max = 0.9;                  // V, highest N1 at which the pair still sources
     parameter real vsat  = 0.03  from (0:inf);   // V, how sharply the stages' outputs leave saturation
 
-    // second stage: i2 = is2 ln^2(1 + exp((V(N1) - vt2) / vs2)) from VIN into PG (NMOS, 1:3 mirror)
-    parameter real is2   = 1e-6   from (0:inf);  // A
-    parameter real vt2   = 0.6;                  // V
-    parameter real vs2   = 0.05   from (0:inf);  // V, 2 n kT/q of the stage's NMOS
-    parameter real tau2  = 1e-9   from (0:inf);  // s, the stage's mirror pole (its diode node D3), as a lag on V(N1)
-    parameter real isink = 30e-6  from [0:inf);  // A, fixed sink on PG (MN5) plus M4's DC current
-    parameter real i4dc  = 15e-6  from [0:inf);  // A, M4's share of isink
-    parameter real gpg   = 1e-6   from [0:inf);  // S, PG's DC conductance
-    parameter real pg0   = 0.5;                  // V, PG at which gpg draws nothing
-    parameter real gvin  = 0.0;                  // S, current into PG per volt of rail (the mirror's gds)
+    // second stage, push: MN3's current (in units of the push) i3 = is2 F^2 / (1 + th2 vs2 F),
+    // F = ln(1 + exp((V(N1X) - vt2) / vs2)); MP4 pushes i3 / (1 + (i3 / ip2)^4)^(1/4) from VIN
+    parameter real is2   = 2e-6   from (0:inf);  // A
+    parameter real vt2   = 0.57;                 // V
+    parameter real vs2   = 0.055  from (0:inf);  // V, 2 n kT/q of MN3
+    parameter real th2   = 0.0    from [0:inf);  // 1/V, MN3's mobility reduction
+    parameter real ip2   = 250e-6 from (0:inf);  // A, the push once MN3 leaves saturation (D3 falls)
+    parameter real tau2  = 1e-9   from (0:inf);  // s, the stage's mirror poles (D3, X), as a lag on V(N1)
+    // second stage, pull: ipl (1 - i3 / i3off) while positive, smoothed over wpl (in units of ipl)
+    parameter real ipl   = 25e-6  from (0:inf);  // A, MN5's pull with MN3 off (MP7's 10 uA, mirrored)
+    parameter real i3off = 14e-6  from (0:inf);  // A, push at which MN3B takes all of MP7's current
+    parameter real wpl   = 0.01   from (0:inf);  // the pull's cut-off, relative
+    // slew boost: Y charged by MP7B (iy) and discharged by MN3C (iy i3 / i3b), each leaving
+    // saturation within a few uy of its rail; MB sinks isb F((V(Y) - vtb) / vsb)^2 from PG
+    parameter real i3b   = 0.6e-6 from (0:inf);  // A, push at which MN3C equals MP7B: the threshold
+    parameter real iy    = 0.3e-6 from (0:inf);  // A, MP7B's current
+    parameter real cy    = 20e-15 from (0:inf);  // F, Y's capacitance (only iy / cy is fitted)
+    parameter real uy    = 0.1    from (0:inf);  // V
+    parameter real isb   = 0.2e-6 from [0:inf);  // A
+    parameter real vtb   = 0.5;                  // V
+    parameter real vsb   = 0.02   from (0:inf);  // V
+    // PG's other terms
+    parameter real isink = 7e-6;                 // A, fixed sink on PG: what balances PG with the replica
+    parameter real vkn   = 0.25   from (0:inf);  // V, the sinks' (MN5, MB) triode: (1 - exp(-V(PG) / vkn))
+    parameter real lamn  = 0.0;                  // 1/V, ... times (1 + lamn V(PG)), 1 at pg0
+    parameter real gpg   = 1e-6   from [0:inf);  // S, PG's DC conductance besides the sinks' headroom
+    parameter real pg0   = 1.0;                  // V, PG at which gpg draws nothing
+    parameter real gvin  = 0.0;                  // S, current into PG per volt of rail (the mirrors' gds)
     parameter real vin0  = 1.65;                 // V, rail at which gvin draws nothing
     parameter real cpg   = 0.5e-12 from [0:inf); // F, PG to ground on the core's side
-    parameter real vdsat = 0.15  from (0:inf);   // V, PG's headroom to either rail (MP4, MN5, M4)
+    parameter real cpv   = 0.3e-12 from [0:inf); // F, PG to VIN on the core's side
+    // the pull's following of the rail: MP7's gate (IB_SS) lags VIN by taua, so MP7's current changes
+    // with the rail's changes, by grail (as seen at PG) through the pull mirror's lag taub
+    parameter real grail = 0.4e-3;               // S (positive: the pull grows as the rail rises)
+    parameter real taua  = 60e-9  from (0:inf);  // s
+    parameter real taub  = 50e-9  from (0:inf);  // s
+    parameter real vdsat = 0.15  from (0:inf);   // V, PG's headroom to either rail (MP4, M4, the replica)
 
-    // damping stage: M4 sinks i4dc + gm4 (V(G4) - g40), Cm2 from PG to G4, R4 from G4 to its bias
-    parameter real gm4   = 150e-6 from [0:inf);  // S
-    parameter real cm2   = 2e-12  from (0:inf);  // F
-    parameter real r4    = 100e3  from (0:inf);  // Ohm
-    parameter real g40   = 0.5;                  // V, G4's DC level (only differences count)
+    // damping stage: M4 pushes i4 = is4 F((V(VIN, G4) - vt4) / vs4)^2 from VIN into PG, Cm2 from PG to
+    // G4; G4's diode carries i4 / nk from VIN, its sink i4dc / nk, so at rest i4 = i4dc and
+    // gk = gm4 / nk; the replica sink takes i4dc from PG
+    parameter real is4   = 16e-6  from (0:inf);  // A
+    parameter real vt4   = 0.61;                 // V (G4's rest only sets where i4 = i4dc)
+    parameter real vs4   = 0.1    from (0:inf);  // V
+    parameter real i4dc  = 40e-6  from (0:inf);  // A, M4's DC current and its replica's
+    parameter real nk    = 500    from (0:inf);  // M4 over its gate diode
+    parameter real cm2   = 4e-12  from (0:inf);  // F
 
     // pass device: EKV form, id = ispass (F(vsg) - F(vsg - np vsd)) (1 + lam vsd), F(x) = ln^2(1 + exp((x - vtp) / vsp));
     // lam vsd is held at zero for a reversed device, where it would otherwise turn the current over
@@ -54,19 +90,19 @@ module zamreg_model(vin, vss, vref, vout);
     parameter real np    = 1.3    from (0:inf);  // slope factor that scales VSD in the reverse term
     parameter real lam   = 0.1    from [0:inf);  // 1/V, channel-length modulation
     parameter real cgs   = 15e-12 from [0:inf);  // F, PG to VIN
-    parameter real cgd   = 3e-12  from [0:inf);  // F, PG to VOUT
+    parameter real cgd   = 4e-12  from [0:inf);  // F, PG to VOUT as PG sees it (VOUT driven), Cp included
     parameter real cdb   = 3e-12  from [0:inf);  // F, VOUT to VIN (the drain junction to the n-well)
     parameter real cout  = 0.1e-12 from [0:inf); // F, VOUT to ground (wires, divider)
 
     // Miller capacitor and divider
-    parameter real cm1   = 2.4e-12 from (0:inf); // F, VOUT to N1
+    parameter real cm1   = 3.5e-12 from (0:inf); // F, VOUT to N1
     parameter real rcm1  = 1e3    from (0:inf);  // Ohm, in series with Cm1: its cut switch at the VOUT plate
     parameter real rtop  = 80e3   from (0:inf);  // Ohm, VOUT to FB
     parameter real rbot  = 40e3   from (0:inf);  // Ohm, FB to ground
     parameter real cfb   = 0.6e-12 from [0:inf); // F, FB to ground: the amplifier's input and the
                                                  // divider's own capacitance to the substrate, lumped
 
-    real i1, i2, i4, vsg, vsd, id, up, down;
+    real i1, f3, i3, push, pull, fy, up, down, triode, f4, i4, vsg, vsd, id;
 
     // ln(1 + exp(x)) without overflow
     analog function real softplus;
@@ -91,9 +127,24 @@ module zamreg_model(vin, vss, vref, vout);
         end
     endfunction
 
+    // a weak-inversion device's current against its drain-source voltage: 1 - exp(-v / u),
+    // continued on its tangent beyond v = -20 u (a reversed device, which the circuit never holds)
+    analog function real saturating;
+        input v, u;
+        real v, u;
+        begin
+            if (v > -20.0 * u)
+                saturating = 1.0 - exp(-v / u);
+            else
+                saturating = 1.0 - exp(20.0) * (1.0 - (v + 20.0 * u) / u);
+        end
+    endfunction
+
     analog begin
-        // amplifier; its output stops sourcing near n1max and sinking near n1min
-        i1 = itail * tanh(gm1 * (V(fb, vss) - V(vref, vss) - vos) / itail);
+        // amplifier; FBX lags FB and draws nothing from it; the output stops sourcing near n1max
+        // and sinking near n1min
+        I(fbx, vss) <+ V(fbx, fb) + tau1 * ddt(V(fbx, vss));
+        i1 = itail * tanh(gm1 * (V(fbx, vss) - V(vref, vss) - vos) / itail);
         if (i1 > 0)
             i1 = i1 * inside(n1max - V(n1, vss), vsat);
         else
@@ -101,21 +152,39 @@ module zamreg_model(vin, vss, vref, vout);
         I(vss, n1) <+ i1;
         I(n1, vss) <+ (V(n1, vss) - n10) / r1 + c1 * ddt(V(n1, vss));
 
-        // second stage and PG's fixed sink
-        // the mirror's output (MP4) leaves saturation within vdsat of the rail, the sinks within vdsat of ground
+        // PG's headroom: MP4, M4 and the replica leave saturation within vdsat of their rails;
+        // MN5 and MB pull with (1 - exp(-V(PG) / vkn)) (1 + lamn V(PG)), taken as 1 at pg0
         up = inside(V(vin, pg) - vdsat, vdsat / 3);
         down = inside(V(pg, vss) - vdsat, vdsat / 3);
-        // N1X lags N1 by the mirror's pole; it draws nothing from N1
-        I(n1x, vss) <+ V(n1x, n1) + tau2 * ddt(V(n1x, vss));
-        i2 = is2 * pow(softplus((V(n1x, vss) - vt2) / vs2), 2);
-        I(vin, pg) <+ up * (i2 + gvin * (V(vin, vss) - vin0));
-        I(pg, vss) <+ down * (isink - i4dc) + gpg * (V(pg, vss) - pg0) + cpg * ddt(V(pg, vss));
+        triode = saturating(V(pg, vss), vkn) * (1.0 + lamn * V(pg, vss)) / (saturating(pg0, vkn) * (1.0 + lamn * pg0));
 
-        // damping stage; M4's current cannot go below zero
-        i4 = 1e-9 * softplus((i4dc + gm4 * (V(g4, vss) - g40)) / 1e-9);
-        I(pg, vss) <+ down * i4;
+        // second stage: N1X lags N1 by the mirrors' pole and draws nothing from N1
+        I(n1x, vss) <+ V(n1x, n1) + tau2 * ddt(V(n1x, vss));
+        f3 = softplus((V(n1x, vss) - vt2) / vs2);
+        i3 = is2 * f3 * f3 / (1.0 + th2 * vs2 * f3);
+        push = i3 / pow(1.0 + pow(i3 / ip2, 4), 0.25);
+        // RA lags the rail by taua; RB is the rail's change through the pull mirror's lag taub
+        I(ra, vss) <+ V(ra, vin) + taua * ddt(V(ra, vss));
+        I(rb, vss) <+ V(rb, vss) - V(vin, ra) + taub * ddt(V(rb, vss));
+        pull = ipl * wpl * softplus((1.0 + grail * V(rb, vss) / ipl - i3 / i3off) / wpl);
+        I(vin, pg) <+ up * (push + gvin * (V(vin, vss) - vin0));
+        I(pg, vss) <+ triode * pull + down * isink + gpg * (V(pg, vss) - pg0) + cpg * ddt(V(pg, vss));
+        I(pg, vin) <+ cpv * ddt(V(pg, vin));
+
+        // slew boost: Y rises at iy / cy once MN3C carries less than MP7B, and MB pulls PG down
+        I(vin, y) <+ iy * saturating(V(vin, y), uy);
+        I(y, vss) <+ iy * (i3 / i3b) * saturating(V(y, vss), uy) + cy * ddt(V(y, vss));
+        fy = softplus((V(y, vss) - vtb) / vsb);
+        I(pg, vss) <+ triode * isb * fy * fy;
+
+        // damping stage on VIN; M4's push cannot go below zero and grows as G4 is pulled down
+        f4 = softplus((V(vin, g4) - vt4) / vs4);
+        i4 = is4 * f4 * f4;
+        I(vin, pg) <+ up * i4;
+        I(pg, vss) <+ down * i4dc;
         I(pg, g4) <+ cm2 * ddt(V(pg, g4));
-        I(g4, vss) <+ (V(g4, vss) - g40) / r4;
+        I(vin, g4) <+ i4 / nk;
+        I(g4, vss) <+ i4dc / nk;
 
         // pass device and its capacitances
         vsg = V(vin, pg);

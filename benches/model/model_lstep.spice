@@ -15,7 +15,9 @@ XLOAD VOUT 0 PROGRAM load_step cload={cload}
 .control
 pre_osdi zamreg.osdi
 save VOUT PROGRAM
-tran 5n 40u
+* steps of at most 2 ns, in both load-step decks: the loop may ring near 10 MHz during the step, and at
+* 5 ns the transistors' undershoot at tt read 189 mV against 223 mV at 2 ns and 234 mV at 1 ns
+tran 2n 40u
 meas tran vout_op avg v(VOUT) from=18u to=20u
 meas tran low min v(VOUT) from=20u to=30u
 let undershoot_mv = 1000*(vout_op - low)

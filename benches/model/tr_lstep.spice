@@ -10,8 +10,12 @@ VVDDL VDDL 0 {vddl}
 VREFS VREFS 0 0.4
 RREF VREFS VREF 1k
 
-* controls held as levels: enabled, regulating, mid-scale code (as benches/lstep.spice)
-VEN ENS 0 PWL(0 0 0.5u 0 0.502u {vddl})
+* controls held as levels: regulating, mid-scale code (as benches/lstep.spice), but enabled from the
+* start, so that the step starts from the operating point, as the model's does: the damping stage's gate
+* recovers slowly (f4 near 16 kHz at tt), and after an enable at 0.5 us N1 still sat 46 mV below its
+* operating point at 20 us (tt). Where ngspice finds no operating point (ss_cold) the project's transient
+* one (60 us, signoff's [spice] init) stands in; tools/zamreg_model.py notes it, and N1's drift before the step.
+VEN ENS 0 {vddl}
 REN ENS EN 10k
 XHOLD VDDL 0 CAL EQ CKC T4 T3 T2 T1 T0 held_controls
 
@@ -23,9 +27,12 @@ XLOAD VOUT 0 PROGRAM load_step cload={cload}
 
 .control
 save VOUT PROGRAM xreg.xreg.n1 xreg.pg xreg.fb
-tran 5n 40u
+* steps of at most 2 ns, in both load-step decks: the loop may ring near 10 MHz during the step, and at
+* 5 ns the transistors' undershoot at tt read 189 mV against 223 mV at 2 ns and 234 mV at 1 ns
+tran 2n 40u
 * the operating point at 1 mA that the block benches are held at
 meas tran n1_op avg v(xreg.xreg.n1) from=18u to=20u
+meas tran n1_early avg v(xreg.xreg.n1) from=14u to=16u
 meas tran pg_op avg v(xreg.pg) from=18u to=20u
 meas tran fb_op avg v(xreg.fb) from=18u to=20u
 meas tran vout_op avg v(VOUT) from=18u to=20u

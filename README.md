@@ -19,13 +19,17 @@ at the pass gate, and the rail's fast edges reach the output (see signoff/pendin
 ## Block diagram
 
 ```
-                         Cm1 2.4 pF (cut at its VOUT plate while calibrating)
+                         Cm1 4 pF (cut at its VOUT plate while calibrating)
                +-------------------------||-----------------------------------+
-               |                                                              |
+               |                                                 Cp 4.5 pF    |
  VREF 0.4 V -->+ cal mux --> EA --N1--> second stage --PG--> pass PMOS -------+--> VOUT
- FB ---------->+            | ^ N1D      (gm2, x3 mirror) |   4000/0.45       |
-               ^            | |                            |                  |
-               |            | +-- trim DAC (5 b + 1/2)    DFC: gm4 with Cm2  divider 2R:R
+ FB ---------->+            | ^ N1D     class AB:       |    4000/0.45        |
+               ^            | |         push MP4 x2,    |                     |
+               |            | |         pull MN5 x2.5,  DFC from VIN: M4 128/1 divider 2R:R
+               |            | |         slew boost MB   with Cm2 4 pF to G4,  |
+               |            | |                         G4 on a 1/512 diode,  |
+               |            | |                         replica sink MN4S     |
+               |            | +-- trim DAC (5 b + 1/2)                        |
                |            +---- comparator --> CMP_L                        |
                +--------------------------------------------------- FB -------+
 
@@ -33,12 +37,11 @@ at the pass gate, and the rail's fast edges reach the output (see signoff/pendin
  nine level shifters carry EN, CAL, EQ, the comparator clock and TRIM[4:0] from VDDL to VIN
  zamreg_cal (SystemVerilog, VDDL) runs the search: clk 4 MHz, en, aok, cmp -> cal, eq, trim, cmp_clk, ready
 ```
-
 | block | file | what it holds |
 |---|---|---|
 | bias | cells/bias.spice | constant-gm reference with start-up, 5 uA PTAT sinks, 2.25 uA flat DAC current, analog-ready flag, logic-supply detector |
-| core | cells/ea.spice, second_stage.spice, dfc.spice, core.spice | PMOS-input amplifier with input mux and N1-N1D equaliser, second stage, damping stage, Cm1 and its cut switch |
-| pass | cells/pass.spice | hv PMOS pass device, rppd divider, gate pull-up |
+| core | cells/ea.spice, second_stage.spice, dfc.spice, core.spice | PMOS-input amplifier with input mux and N1-N1D equaliser, class-AB second stage with slew boost, damping stage from VIN with its diode and replica sink, Cm1 and its cut switch |
+| pass | cells/pass.spice | hv PMOS pass device, Cp from PG to VOUT, rppd divider, gate pull-up |
 | trimdac | cells/trimdac.spice | 5 binary bits and a half step, steered between N1 and N1D |
 | cmp | cells/cmp.spice | PMOS-input StrongARM, SR latch, down-shift to VDDL |
 | ls | cells/ls.spice | cross-coupled level shifter, forced off when VDDL is absent |

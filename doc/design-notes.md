@@ -88,8 +88,69 @@ that follows the signal, as strong as the damping stage's large-signal current (
 Attempt 6 shows that a clamp on the damping stage's large-signal push does most of that; what is left is a
 pull-down that does not weaken at -40 C (a bias for MN5 that does not fall with the constant-gm current
 at ss_cold), a margin at ss_cold and 50 uA, and a circuit whose operating point ngspice finds unaided.
-The core was drawn with the landed compensation, so that every row simulates an extracted core now; the
-compensation stays a listed miss.
+The core was drawn with that compensation first, so that every row simulated an extracted core; the
+section below replaces it.
+
+## The pass-gate drive redesigned
+
+The structure is the revised plan's (architecture, section 1): M4 a PMOS from VIN, 128 fingers of 1u/1u at
+about 40 uA, with Cm2 (4 pF) from PG to its gate G4; G4 held by a diode that is a series stack of M4's own
+fingers; M4's quiescent current taken from PG by a replica sink MN4S (128 fingers of MN8's bias NMOS); a
+class-AB second stage whose pull-down grows as N1 falls; a slew boost; Cp (4.5 pF) across the pass device in
+the pass cell; Cm1 4 pF. Figures are from `build/dev` runs of the bench decks on the schematic unless named
+as extracted (`signoff sim signoff/zamreg.toml BENCH`, core extracted); they are the attempts on this
+structure.
+
+**The damping stage's current followed the diode's length, not its width.** With the diode as one 1u/4u
+device (and its sink 1u/4u) M4 carried 1.5 to 2 times its design current. Units of M4's size in series
+(four 1u/1u PMOS, four 1u/1u NMOS for the sink) hold M4 within 10 to 15 % below its replica at every corner
+and load (true operating points: 37 uA against 43 uA at tt, 24 against 27 at ss_cold, 55 against 64 at
+ff_hot).
+
+**Earlier figures came from points that had not settled.** ngspice's transient fallback runs 10 us, and
+G4's diode of 0.08 uA slews Cm2's 4 pF at 20 mV/us, so the fallback's end was no operating point: at
+ss_cold, 1 mA it gave M4 97 uA and VOUT 1.22 V, at 20 mA 214 uA with the boost on. 60 us reaches the same
+point as 150 and 400 us (M4 23.9 uA, VOUT 1.1979 V at ss_cold, 20 mA). All margins of this section are from
+60 us points (signoff's spice init: `optran 1 1 1 200n 60u 0`).
+
+**A strong pull mirror made the pass-gate loop cross 0 dB near 40 MHz.** With the pull side mirrored 10
+times (pull gm 15 times MN3's) the pass-gate margin fell to 21 deg at tt, 1 mA, 100 pF and to -7 deg at
+ff_hot, 50 uA, 0 pF. The pull diode node X runs at 1 to 2 uA, so its pole (near 50 MHz) sits at that
+crossing. Attempts: a 5 times mirror, 36 to 42 deg at the worst points; 1 copy of MN3 in place of 1.5,
+43 deg; 2.5 times (MNX doubled), 45.5 deg or more everywhere. Kept: 2.5 times, 25 uA at most.
+
+**The floor at 50 uA sits on a resonance near 100 kHz.** At ff_hot, 50 uA, 0 pF the pass-gate phase comes
+within 8.3 deg of -180 deg at 170 kHz with 59 dB of gain left. Cm2 of 60 um, Cm1 of 40 or 55 um, and a push
+mirror of 1:1 moved it by less than 3 deg or cost the FB margin; Cp from 3 to 4.5 pF (55 um) gave 12.5 deg,
+and Cm1 4 pF (52 um) with it kept the FB margin at 58 deg at ff_hot, 50 uA, 100 pF. A lower f4 lifts the
+floor at 100 pF (eight diodes in series: 14.6 deg at tt, 15.4 at ff_hot), but see the next note.
+
+**The damping stage is a Miller capacitance of 512 Cm2 on PG below f4.** G4's diode is 1/512 of M4, so
+when PG falls at a rate s, M4 pushes 512 Cm2 s into PG: 0.65 mA at 0.3 V/us. The model bench's fit puts f4
+near 31 kHz with four diodes in series and 16 kHz with eight (gm4 0.41 mS at tt), far below the 0.2 to 0.5
+MHz that the plan names; with the 8-stack G4 took tens of us to recover after the 10 mA step, and the small
+step at 50 uA, 10 us later, rang by 103 %. With four: 21 %. With one diode (f4 near 120 kHz) the load step
+was 146 mV and the release held 0.02 %, but the pass-gate floor at 50 uA, 100 pF fell to -20 deg. With two,
+191 mV and -5 deg. Kept: four, with the floor at 50 uA, 100 pF a listed miss.
+
+**The slew boost drove a limit cycle.** The boost (MN3C against MP7B at Y, MB from PG to VSS) is a
+comparator on N1, and N1 follows VOUT through Cm1 at high frequency, so a boost strong enough to stop the
+Miller push (MB 4u/0.5u, about 1 mA) closed a fast bang-bang loop: through the 1 to 10 mA step VOUT rang
+between 0.97 and 1.42 V near 20 MHz for 6 us. Attempts at tt (load step / release excursion with 100 pF):
+no boost, 165 mV / 96 % (the 20 mA return collapses); MB 4u, 236 mV / 0.45 %; MB 1u, 113 mV / 0.45 %; 0.2
+pF at Y, 915 mV; a weaker, slower Y (MP7B 0.15 uA), 978 mV. Kept: MB 1u/0.5u with MP7B 0.6 uA. Extracted,
+the load step is 169 mV at tt and the output collapses at ss_cold (926 mV, M4 pushing 126 uA at the dip
+against 30 uA before it, FB 309 mV below VREF): load_step, small_step_ringing and the model's load step are
+listed misses. What is left is a pull-down proportional to the error and strong at -40 C without a fast
+local loop through Cm1, or a damping stage whose large-signal push is bounded (attempt 6 above bounded it
+with a replica clamp).
+
+**Cp on the core side of the pass-gate break gave a right-half-plane pole in the measurement.** Cp from PG
+to VOUT in the core closed a local loop Cp - VOUT - Cm1 - N1 - second stage inside the break; on the pass
+side the break sees it in the pass device's path. Cp is in the pass cell.
+
+**An NMOS follower clamp on G4 ran out of headroom.** A follower from VIN to hold G4 up needed its gate
+above VIN with the body effect. Dropped for the diode stack.
 
 ## Trim
 
@@ -248,6 +309,22 @@ the runs stopped with 'no such device'. Fix: the benches hold the pair's referen
 the planted offset through 1 S, on the net xea_inb, which the extracted core keeps, and draw the same
 current back out of VREF. On the schematic at tt the codes found are the same as with the threshold shift
 (8 at +7.9 mV, 31 at -15.5 mV, 0 at +25 mV) and the residues within 0.25 mV of it.
+
+**With the redesigned core the cause was found in part, and the fallback made to settle.**
+- The comparator's output latch (two NAND gates) holds while both set inputs are high, which is its idle
+  state, so the regulator has two DC solutions and gmin stepping cannot choose: at tt, 50 uA, 100 pF it
+  fails, and with a .nodeset of the latch (Q low, QB high) Newton converges at once. At tt, 20 mA a nodeset of
+  the latch with any one of G4, N1, PG or VOUT converges too. At ss_cold neither these nor the rail monitor's
+  flag (vin_ok) helped: the rest of the cause at -40 C is not found. No nodeset is in the decks: a nodeset
+  names one state of one corner, and the latch's state is the one thing the benches must not choose.
+- The fallback's default 10 us ended before G4 settled, and its points were false (see the redesign above).
+  signoff's spice init now sets `optran 1 1 1 200n 60u 0`: stepping is still tried first, and the fallback
+  runs 60 us. With a 100 ns step one of the five operating points of loop at ss_cold, 1 mA, 0 pF stopped with
+  'timestep too small'; 20 ns and 200 ns converged at the three points tried; 200 ns is kept.
+- The node shunt: without it, loop at tt, 50 uA and 20 mA into 100 pF found no point (schematic). With 10
+  GOhm the extracted core's 128 separate M4 fingers each lose 7 pA from their internal gate node, 11 nA from
+  G4 in all, 14 % of its diode's current, which put M4 at 48.7 uA against 37.4 uA; 1 TOhm takes 0.1 nA and is
+  kept.
 
 ## The model
 

@@ -48,3 +48,32 @@ The cases that the review of the landed circuit added beside R12:
 - The N1-N1D equaliser is below threshold at ss_cold; the two settle clocks carry the reset (R7 rows pass).
 - Comparator kickback through the unequal impedances of N1 and N1D can flip a decision on a residue under
   about 0.2 of a step.
+
+## The pass-gate drive redesigned: R13 to R18 and the fresh review (D1 to D11)
+
+The plan's revised pass-gate drive was reviewed (R13 to R18); the cells built to it were then read by a
+fresh reviewer who had only the specification, the plan and the cells, and who ran their own cases on the
+schematic (D1 to D11, doc/design_review.rst). Figures in this table are from `signoff run
+signoff/zamreg.toml -j 8` on the working tree that became the commit named in signoff/README.md, core
+extracted, unless a row says otherwise; the reviewer's figures are marked as such.
+
+| finding | run or test | result |
+|---|---|---|
+| R13 the 1 to 10 mA step while M4's gate recovers | lstep at every corner prints fb_minus_vref_mv and M4's current (before the step and at the lowest point) beside undershoot_mv | missed: 169 mV at tt (FB 37.6 mV below VREF, M4 98 uA against 38 uA before), 175 mV at ff_hot, 926 mV at ss_cold (FB 309 mV below VREF, M4 126 uA against 30 uA); listed (load_step) |
+| R14 start-up with a low damping corner | startup at every corner at 50 uA and 20 mA into 100 pF (ss_cold, 20 mA, 100 pF among them) and own row startup_light_unloaded at tt, 50 uA, 0 pF | 13.3 us at tt, 50 uA, 0 pF (met); 25.4 us at ss_cold, 20 mA and 21.4 us at ss_cold, 50 uA (limit 20 us): missed and listed (startup) |
+| R15 PG's balance with temperature | the replica sink MN4S; trim_edges prints ss_push_ua and fb_minus_vref_mv at planted offsets at both ends of the code, at ss_cold and ff_hot; trim prints fb_minus_vref_mv per mismatch sample; `make crossings` runs both at the four crossings | one point checked before the run: ff_hot, -15.5 mV planted (code at its end), push 7.7 uA, FB - VREF 0.09 mV (`signoff sim signoff/zamreg.toml trim_edges --corner ff_hot --at planted=-0.0155`); the full run's figures are in its spec/table.md. make crossings was not rerun on the redesigned cells, and trim does not print the push |
+| R16 no cap in series with M4 | loop prints m4_vsd, m4_ua and m4_gm_us beside both margins | M4 23.5 to 55.3 uA (ss_cold to ff_hot), its VSD 0.33 to 1.10 V, its transconductance 0.38 to 0.49 mS at every point; no series device |
+| R17 UGF bound | loop prints ugf_fb_hz and ugf_pg_hz | FB-break UGF 0.55 to 0.92 MHz, under the bound of half the output pole (1.1 MHz at ff_hot, 50 uA, 100 pF); pass-gate break 1.85 to 14.8 MHz |
+| R18 rail dip below the analog-ready threshold | rampup's dip scenarios; model_line and line_window_transistors | no change in this redesign; the record's lowest rail is 1.453 V in the model run |
+| phase margin at both breaks | loop, every corner, 50 uA to 20 mA, 0 and 100 pF | met: 46.5 deg or more at the pass gate (ff_hot, 50 uA, 100 pF), 58.1 deg or more at FB |
+| D1 load step and push | lstep, as R13 | missed, listed; not fixed |
+| D2 boost limit cycle | lstep; load_release | the ringing after the 1 to 10 mA step is in lstep; the release bench is met (0.64 % or less from 10 us after each edge, every corner, 0 and 100 pF) |
+| D3 M4 off after a fast release | load_release | VOUT is within 0.64 % from 10 us after each edge, but a step on top of the first 10 us is not run; listed |
+| D4 f4 and Cp against the plan | loop, pass_gate_floor | floor 8.86 deg at ff_hot, 50 uA, 100 pF; listed |
+| D5 offset spread before trim | offset (16 samples) prints the offset before trim; reviewer's 15 seeds on the schematic | reviewer: 5.8 mV sigma; the full run's offset and trim rows are in spec/table.md; listed, not changed |
+| D6 boost during calibration | startup prints vout_min_cal_v; no highest output during calibration is printed | reviewer: VOUT to 0.48 V on 1 MOhm at ff, 105 C; listed, not fixed |
+| D7 overshoot after calibration's release | startup | startup missed at ss_cold (R14 row above) |
+| D8 operating points | loop prints M4's current; signoff's spice init runs the fallback 60 us | M4 at its settled value at every loop point (above); listed (operating-points) |
+| D9 quiescent | iq at tt | 117.3 uA against 130 uA: met |
+| D10 rejection above 1 MHz | psr, model_line, line_window_transistors | psr_1m stretch missed; transistors 31.5 mV on the worst 20 us of the record against the model's 36.9 mV; listed |
+| D11 comments | the cells | corrected to the measured figures |
