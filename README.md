@@ -13,8 +13,9 @@ its extracted netlist. The other blocks (bias, pass device and divider, trim DAC
 are simulated as schematics. A Verilog-A model (model/zamreg.va) is fitted at each run to block simulations of
 these cells and carries a 1 ms record of logic switching noise on the rail; the calibration logic has its own
 self-checking bench and reset test in Icarus and goes through the kit's stock OpenROAD flow; doc/datasheet.md
-is built from the last sign-off run by `make datasheet`. The loop's compensation still misses its phase margin
-at the pass gate, and the rail's fast edges reach the output (see signoff/pending).
+is built from the last sign-off run by `make datasheet`. The redesigned pass-gate drive meets the phase margin
+at both loop breaks, but its damping stage pushes against every fast fall of the pass gate, and the load step,
+the start-up and the output after calibration at -40 C are now missed (see signoff/pending).
 
 ## Block diagram
 
@@ -54,71 +55,78 @@ at the pass gate, and the rail's fast edges reach the output (see signoff/pendin
 ## Results
 
 All figures are from the `signoff run signoff/zamreg.toml` and `signoff run signoff/core.toml` that `.ci/run`
-made on a clean clone at commit 6a7ec16, taken from those runs' spec/table.md; the rows that existed at 1370c08,
-69602e4, 6d74c99, 7dff7cf and 3b13597 read the same there. doc/datasheet.md holds the same run's figures with minimum, typical
-and maximum, and its plots. **Extracted** means the core
-ran as its Magic extraction (capacitance only) from the drawn layout, with the other blocks as schematics.
-Worst value over the corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the
-fixed-seed mismatch samples where the row has them.
+made on a clean clone at commit d966137, taken from those runs' spec/table.md; doc/datasheet.md holds the same
+run's figures with minimum, typical and maximum, and its plots. **Extracted** means the core ran as its Magic
+extraction (capacitance only) from the drawn layout, with the other blocks as schematics. Worst value over the
+corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the fixed-seed mismatch
+samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output after enable and trim, 10 mA | 1.182 to 1.218 V | 1.1973 V | ff_hot | met, extracted |
-| Lowest output after trim, 50 uA to 20 mA, 8 samples | at least 1.182 V | 1.1961 V | ff_hot sample 3 | met, extracted |
-| Highest output after trim, 50 uA to 20 mA, 8 samples | at most 1.218 V | 1.2000 V | tt sample 4 | met, extracted |
-| Output within 0.75 % (stretch) | 1.191 to 1.209 V | 1.1961 to 1.2000 V | | met, extracted |
-| Input-referred offset after trim, 16 samples | at most 2 mV | 0.77 mV | tt sample 2 | met, extracted |
-| Offset before trim, mid-scale code (printed) | none | 6.21 mV | tt, 16 samples | measured, extracted |
-| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 18.5 deg (pass gate; 51.1 deg at FB) | ss_cold, 1 mA, 100 pF | **missed**, extracted (signoff/pending) |
-| Supply rejection at DC, 10 mA | at least 50 dB | 68.8 dB | ss_cold | met, extracted |
-| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 41.2 dB | ss_cold | met, extracted |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.4 dB | ss_cold | missed, extracted |
-| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 19.7 mV | ff_hot | met, extracted |
-| Start-up from enable to within 1 %, calibration included | at most 20 us | 8.78 us | ss_cold, 50 uA | met, extracted |
+| Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1983 V | tt | met, extracted |
+| Output after enable and trim, 10 mA, every corner | 1.182 to 1.218 V | 0.6054 V | ss_cold | **missed**, extracted (signoff/pending) |
+| Lowest output after trim, 50 uA to 20 mA, 8 samples | at least 1.182 V | -0.016 V | ss_cold sample 8 | **missed**, extracted |
+| Highest output after trim, 50 uA to 20 mA, 8 samples | at most 1.218 V | 1.2481 V | ss_cold sample 4 | **missed**, extracted |
+| Input-referred offset after trim, 16 samples | at most 2 mV | 1.93 mV | tt sample 13 | met, extracted |
+| Offset before trim, mid-scale code (printed) | none | 6.24 mV | tt, 16 samples | measured, extracted |
+| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.5 deg (pass gate; 58.1 deg at FB) | ff_hot, 50 uA, 100 pF | met, extracted |
+| Supply rejection at DC, 10 mA | at least 50 dB | 66.1 dB | ss_cold | met, extracted |
+| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 36.2 dB | ss_cold | met, extracted |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.2 dB | ss_cold | missed, extracted |
+| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 926 mV (169 mV at tt) | ss_cold | **missed**, extracted |
+| Start-up from enable to within 1 %, calibration included | at most 20 us | 25.4 us | ss_cold, 20 mA | **missed**, extracted |
 | Bias start-up to within 5 % | at most 3 us | 1.01 us | ss_cold | met, extracted |
-| Quiescent current, clock stopped | at most 130 uA | 97.8 uA | tt | met, extracted |
-| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 69.8 dB | ff_hot, 50 uA | met, extracted |
-| Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 194 x 63 um | | SIGNOFF PASS |
-| Model's load-step undershoot against the transistors' (16.97 against 18.71 mV) | at most 20 % | 9.31 % | tt | met, model against extracted |
-| Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1975 V | tt | met, model |
-| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 31.3 mV | tt | **missed**, model (signoff/pending) |
+| Quiescent current, clock stopped | at most 130 uA | 117.3 uA | tt | met, extracted |
+| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 66.3 dB | ss_cold, 20 mA | met, extracted |
+| Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 221 x 74 um | | SIGNOFF PASS |
+| Model's load-step undershoot against the transistors' (174.1 against 169.7 mV) | at most 20 % | 2.6 % | tt | met, model against extracted |
+| Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1979 V | tt | met, model |
+| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 38.8 mV | tt | **missed**, model |
+| Transistors on the record's worst 20 us (own row line_window_transistors; model 36.9 mV) | at most 18 mV | 31.5 mV | tt | **missed**, extracted |
+| Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.64 % | ff_hot | met, extracted |
 | Calibration logic's own bench: failed checks | 0 | 0 | Icarus | met, RTL |
 | Reset test: unknown outputs after reset | 0 | 0 | Icarus | met, RTL |
 | Stock flow: routing DRC, antenna and unrouted nets | 0 | 0 | ihp-sg13g2 | met, flow |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.64 ns | slow (the 5 ns bound on en and aok) | met, flow |
 | Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.095 ns | fast | met, flow |
 
-The loop's compensation is not finished. Opened at the pass gate, the one node that every loop passes, the
-loop has 18.5 to 22.0 deg of margin at 1 mA into 100 pF and is conditionally stable at 50 uA into 100 pF; the output
-impedance peaks with a Q of up to 3.1. Six redesigns were tried (doc/design-notes.md); the best held 47 deg
-everywhere but lost the supply rejection at 100 kHz, and the latest kept the rejection but lost most of the
-load-step margin at -40 C, so none landed.
-
-The Verilog-A model follows the transistors closely (load-step undershoot within 9.3 %, supply rejection
-within 0.8 dB to 3 MHz, both at tt), and through its 1 ms record of logic switching noise on the rail the
-output moves 31.3 mV against 18 mV: the rail's 1 us swings of up to 0.3 V reach the output because above
-about 300 kHz the pass gate stays tied to ground rather than following the rail. Three attempts on the model
-(doc/design-notes.md, the model) reached 11.4 mV only by adding capacitance at the pass gate that takes the
-load step to 73 mV, so none was taken into the circuit. The planted faults are caught: the pair's polarity
-(regulate), the divider's middle unit at half length (through the model's fit, row model_output), the logic's
-decision read in the strobe clock (its own bench), and a dropped via in the core's layout (LVS).
+The pass-gate drive follows the revised plan: the damping stage is a PMOS from the rail with Cm2 to its gate,
+which is held by a series stack of its own fingers (1/512), its quiescent current is taken from the pass gate by
+a replica sink, and the second stage is class AB with a slew boost. Small-signal it does what it was built for:
+46.5 deg or more at the pass-gate break and 58.1 deg or more at FB at every corner, load and capacitance, the
+output impedance's Q at most 0.94, the supply rejection at 100 kHz kept (36.2 dB), and every load release
+settled within 0.64 % from 10 us after its edge. Large-signal it does not: below its corner (30 to 80 kHz) the
+damping stage acts as 1 to 2 nF of Miller capacitance on the pass gate and pushes 4 to 6 times its quiescent
+current against every fast fall, which the class-AB pull (25 uA) and the boost (a relay on N1, 80 to 140 uA)
+cannot outrun at -40 C. The 1 to 10 mA step collapses the output at ss_cold (926 mV; 169 mV at tt), and at the
+calibration's release the output takes 21 to 25 us to come up at ss_cold, so the output after trim, the trim
+residue at the code's ends and the start-up miss there. doc/design-notes.md records the attempts; the review of
+the redesigned cells (doc/design_review.rst, D1 to D11) proposes a one-sided clamp on the damping stage's gate
+and a proportional pull-down, which are not built.
 
 ![load step, transistors and model](doc/datasheet_lstep.png)
 
-The load step of the transistors and the fitted model at tt, from the same run (doc/datasheet.md).
+The 1 to 10 mA load step of the transistors and the fitted model at tt, from the same run (doc/datasheet.md):
+through the rising edge the slew boost switches as a relay and VOUT rings near 20 MHz.
 
-The project's own rows (review findings and block checks) are in the same run's table. Missed and listed:
-small_step_ringing (51.2 % at ff_hot against 25 %), pass_gate_floor (-39.6 deg at tt, 50 uA, 100 pF
-against 10 deg), output_impedance_q (3.1 at ss_cold, 1 mA, 100 pF against 1.2), and rail_dip_output_low and
-_high (1.1537 and 1.2479 V at ss_cold during a 100 mV rail dip with 50 ns edges; the trim code is kept). All
-other own rows are met, among them the trim against planted offsets of +-15.5 mV (residue 0.89 mV at most) and the analog-ready flag below 1.25 V of rail. The core's own configuration
-(signoff/core.toml) gives SIGNOFF PASS: DRC clean, LVS matched, its gain from FB to PG 69.8 dB or more
-against 50 dB, and its planted layout fault caught. The verdict of the zamreg run is SIGNOFF OPEN: everything
-that failed is on signoff/pending. Only SIGNOFF PASS is signed off.
+The model follows the transistors on the load step within 2.6 % at tt. Through the 1 ms record of logic
+switching noise on the rail the model's output moves 38.8 mV, and the transistors on the record's worst 20 us
+move 31.5 mV (the model 36.9 mV on the same window): the rail's rings at the clock's edges reach the output,
+as the supply rejection at 1 MHz (10.2 dB) shows. The planted faults are caught: the pair's polarity
+(regulate), the divider's middle unit at half length (through the model's fit, row model_output), the logic's
+decision read in the strobe clock (its own bench), and a dropped via under Cm2's plate in the core's layout
+(LVS).
 
-make crossings and make drift (outside CI) are recorded in doc/crossings.md: every block works at the four
-crossings of the ranges; small_step_ringing is also missed at three of them, and a code trimmed at -40 C holds
-at 105 C and back.
+The project's own rows are in the same run's table. Missed and listed besides the above: small_step_ringing
+(188.8 % at ss_cold, after the collapse of the load step in the same run), pass_gate_floor (8.86 deg at
+ff_hot, 50 uA, 100 pF against 10 deg), trim_residue_at_edges (403 mV at ss_cold), rail_dip_output_low and
+_high (1.1484 and 1.2526 V at ss_cold during a 100 mV rail dip with 50 ns edges; the code is kept), and
+output_impedance_q at one point where ngspice found no operating point. The core's own configuration
+(signoff/core.toml) gives SIGNOFF PASS. The verdict of the zamreg run is SIGNOFF OPEN: everything that failed is
+on signoff/pending. Only SIGNOFF PASS is signed off.
+
+make crossings and make drift (outside CI) were last run on the earlier pass-gate drive; doc/crossings.md
+records them and is not rerun on the redesigned cells.
 
 ![core layout](doc/core_layout.png)
 

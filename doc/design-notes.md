@@ -145,6 +145,15 @@ listed misses. What is left is a pull-down proportional to the error and strong 
 local loop through Cm1, or a damping stage whose large-signal push is bounded (attempt 6 above bounded it
 with a replica clamp).
 
+**At -40 C the output comes back from the calibration's release too slowly.** While calibrating, PG is held
+at VIN and G4 is dragged up with it through Cm2; at the release PG must fall by about 1 V, G4 follows it down
+and M4 pushes against the pull-down, so at ss_cold the output is within 1 % only 21 to 25 us after enable
+(startup), still at 0.61 V 20 to 24 us after enable at 10 mA (regulate_all), and the trim bench's first window
+and trim_edges' residue window catch it on its way up (vout_low -0.016 V, vout_high 1.248 V, residue 403 mV).
+tt and ff_hot are met, but at tt, 50 uA the output overshoots to 1.48 V after the release and rings near 3 MHz
+between about 1.1 and 1.35 V for 3 us before it settles within 1 % at 14.3 us (doc/datasheet_startup.png). Not
+fixed; the same missing bound on M4's push as the load step (design review D1, D7).
+
 **Cp on the core side of the pass-gate break gave a right-half-plane pole in the measurement.** Cp from PG
 to VOUT in the core closed a local loop Cp - VOUT - Cm1 - N1 - second stage inside the break; on the pass
 side the break sees it in the pass device's path. Cp is in the pass cell.

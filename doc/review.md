@@ -18,9 +18,9 @@ rows, and the model, logic and flow rows below are from the run at 6a7ec16.
 | R7 settling memory in the search | trim_edges: planted pair offsets of -15.5 to +15.2 mV and +-25 mV at ss_cold and ff_hot (own rows trim_residue_at_edges, trim_rails_beyond_range) | residue at most 0.89 mV; beyond the range the code rails at 0 or 31. The offset is planted on the pair's reference-side gate, by net name, since the extracted core renumbers its devices |
 | R8 trim drift with temperature | `make drift` (doc/crossings.md): trim at -40 C, hold the code at 105 C, and the reverse; typical process, 8 mV planted, 1 mA into 100 pF, at commit da91e66 | both calibrations find code 8; offset -0.74 mV at -40 C and -0.62 mV at 105 C with the code held, VOUT 1.198 V at both; the DAC's step from mid-scale is about 1 mV at both ends. Only +8 mV at the typical process was run |
 | R9 output budget | regulate prints fb_minus_vref_mv; trim prints divider_error_mv per sample | output within 1.1961 to 1.2000 V over 24 samples and three corners; divider ratio error 0.30 mV sigma at VOUT (tt, 8 samples, `signoff sim signoff/zamreg.toml trim --corner tt` at da91e66) after the divider's units were made four times larger, inside the 2 mV 3-sigma budget (it was 0.95 mV) |
-| R10 inner Miller loop | lstep: a 10 uA step at 50 uA into 100 pF, ring_pct (own row small_step_ringing), from `signoff sim signoff/zamreg.toml lstep --corner tt,ss_cold,ff_hot` | missed: the overshoot after the first dip is 51.2 % of the dip at ff_hot and 32.4 % at tt (19.3 % at ss_cold), against the row's 25 %; listed in signoff/pending. An earlier window that began 1 us after the step missed the overshoot and read 1.7 % |
-| R11 CI time | signoff/README.md | the whole of .ci/run on 8 cores: 21 min 20 s at 7dff7cf (150 CPU-minutes of simulation, the model, logic benches and flow included) 30 min 22 s at 3b13597 with the same runs, every bench about 1.4 times slower, and 27 min 12 s at 6a7ec16; 17 min 59 s at 1370c08 before those were added |
-| R12 loop seen at the pass gate | loop opens the loop at FB and at the pass gate and prints pm_deg and the UGF of each, and pg_floor_deg (own row pass_gate_floor); zout prints the output impedance's peak and its Q against VOUT's own capacitance (own row output_impedance_q) | missed with the landed compensation, core extracted: pass-gate margin 18.5 deg at ss_cold, 1 mA, 100 pF (FB break 51.1 deg or more); the pass-gate loop passes -180 deg with gain left at 50 uA into 100 pF at every corner (-39.6 deg at tt); Q of the output impedance 3.1 at ss_cold, 1 mA, 100 pF (307 Ohm at 15.8 MHz). Six recorded attempts in doc/design-notes.md; the best held 47.0 deg at every point but lost the supply rejection at 100 kHz (17 dB). Listed in signoff/pending |
+| R10 inner Miller loop | lstep: a 10 uA step at 50 uA into 100 pF, ring_pct (own row small_step_ringing) | with the redesigned drive: 24.5 % at tt and 14.5 % at ff_hot, 188.8 % at ss_cold, where the step follows the collapse of the 1 to 10 mA step in the same run; listed. Before: 51.2 % at ff_hot. An earlier window that began 1 us after the step missed the overshoot and read 1.7 % |
+| R11 CI time | signoff/README.md | the whole of .ci/run on 8 cores: 46 min 5 s at d966137 (290 CPU-minutes; the operating-point fallback now runs 60 us), over the 30 minutes aimed at; 28 min 19 s at fccef75, 21 min 20 s at 7dff7cf, 17 min 59 s at 1370c08 |
+| R12 loop seen at the pass gate | loop opens the loop at FB and at the pass gate and prints pm_deg and the UGF of each, and pg_floor_deg (own row pass_gate_floor); zout prints the output impedance's peak and its Q against VOUT's own capacitance (own row output_impedance_q) | with the redesigned pass-gate drive (section below): met, 46.5 deg or more at the pass gate and 58.1 deg or more at FB at every corner, load and capacitance, core extracted; Q of the output impedance 0.94 or less at the 17 points that ran; pass_gate_floor missed (8.86 deg at ff_hot, 50 uA, 100 pF). Before the redesign: 18.5 deg at ss_cold, 1 mA, 100 pF |
 | S1 supply rejection at 100 kHz with a current-sink load | psr with the 10 mA compliant sink of benches/load.spice, fixed tail | 41.2 dB worst (ss_cold); the loop gain is about 22 dB there, and PG follows the rail through the second stage's PMOS mirror, so the pass device's gate-source ripple is 27 dB below the rail's (hand run at ss_cold) |
 | S2 calibration on a slow rail | rampup scenario 4: rail held 20 mV above the analog-ready threshold through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.03 mV at ss_cold (0.19 mV at tt, 0.22 mV at ff_hot); the 100 us ramp result is under R5 |
 
@@ -35,15 +35,15 @@ The cases that the review of the landed circuit added beside R12:
 | divider ratio error | trim, divider_error_mv per sample | 0.30 mV sigma at VOUT with units of 4 by 616 um (was 0.95 mV with 2 by 308 um); met, see R9 |
 | crossings and drift | `make crossings` and `make drift` at commit da91e66, core extracted (doc/crossings.md) | every block works at the four crossings (ss at -40 C and 1.8 V, ff at 105 C and 1.5 V, ss with bcs passives, ff with wcs passives); small_step_ringing is also missed at three of them (52.3 % at ff_hot_1v5), phase_margin and pass_gate_floor at all four; drift under R8 |
 | start-up at 50 uA without a limit cycle when Cm1 reconnects | startup at 50 uA into 100 pF, every corner (row startup), and a scratch copy of the bench that also measured VOUT's swing from 5 us after ready to 30 us (run with rshunt=1e11, at a54952e) | settles within 1 % in 8.8 us or less; after ready VOUT rings for about 1.5 us (peaks of 1.217 to 1.247 V) and then stays still, with no swing of 0.1 mV or more at any corner: no limit cycle |
-| the core drawn | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the core's own row core_gain and the planted layout fault; `python3 layout/rules.py build/gds/core.gds` | SIGNOFF PASS; 194 by 63 um; gain from FB to PG 69.8 dB or more against 50 dB; LU.b worst 5.75 um against 20 um, no wide-metal spacing violation; the dropped via on R4 fails LVS |
+| the core drawn | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the core's own row core_gain and the planted layout fault; `python3 layout/rules.py build/gds/core.gds` | SIGNOFF PASS at d966137 (clean clone); the redesigned core is 220.7 by 73.6 um (16232 um2 in LVS); gain from FB to PG 66.3 dB or more against 50 dB; LU.b worst 5.75 um against 20 um, no wide-metal spacing violation; the dropped via under Cm2's bottom plate (its tab to G4) fails LVS |
 
 | the model fitted to the cells | model bench at tt: block simulations of the core (extracted), bias, trim DAC, comparator and pass cell, the fit, then the transistors and the model on the locked load step (row model_load_step, own row model_output); `signoff sim signoff/zamreg.toml model --corner tt` | undershoot 16.97 mV (model) against 18.71 mV (transistors), 9.31 % against 20 %; model output 1.1975 V against the transistors' 1.1974 V. The planted fault divider_unit_length (the divider's middle unit at half length) takes the model's output to 0.998 V through the pass block's simulation and is caught by model_output |
 | logic switching noise on the rail | model_line: the fitted model through 1 ms of tests/cases/line_record.txt (rail 1.5 to 1.8 V with 1 us edges, and a ring of up to 50 mV at each edge of the 4 MHz clock), 10 mA into 100 pF; `signoff sim signoff/zamreg.toml model_line --corner tt` | missed: 31.3 mV against 18 mV, worst 0.14 us into a 1 us fall of the rail by 283 mV; the model's rejection matches the psr bench's within 0.8 dB to 3 MHz, so the cause is the regulator's rejection above 300 kHz (doc/design-notes.md, the model) |
 | the calibration logic alone | cal_bench and cal_reset in Icarus (tb/), and the planted fault cal_read_in_strobe (the decision read in the strobe clock); `signoff sim signoff/zamreg.toml cal_bench --corner tt` | 0 failed checks over 35 searches (26 planted offsets from -40 to +40 mV, restarts on aok before and after ready, en falling in each phase); 0 unknown outputs at 18 check times after reset; the fault gives 840 failures (run by a private configuration holding the two logic rows, `--only faults`). The RTL takes 26 clocks from aok's rise to ready (6.5 us at 4 MHz), not the 29 that the architecture's section 3 estimates |
 | the logic laid out | flow: the stock OpenROAD flow on ihp-sg13g2, CORNERS = slow fast, 5 % derate, each corner timed alone on the routed design; `signoff sim signoff/zamreg.toml flow --corner tt` | 0 routing DRC errors, 0 antenna violations, 0 unrouted nets; worst setup slack 4.64 ns (slow, the 5 ns bound on the asynchronous en and aok; clocked paths 148.6 ns), worst hold slack 0.095 ns (fast); 143 cells, 24 registers |
 
-- The inner loop is underdamped at every load (R12 above): 18.5 deg at the pass gate at ss_cold, 1 mA,
-  100 pF, and it rings after a small fast load step at 50 uA into 100 pF (R10).
+- Large-signal, the redesigned damping stage pushes against every fast fall of the pass gate (D1 below): the
+  load step, the start-up and the output after calibration at ss_cold are missed.
 
 - The N1-N1D equaliser is below threshold at ss_cold; the two settle clocks carry the reset (R7 rows pass).
 - Comparator kickback through the unequal impedances of N1 and N1D can flip a decision on a residue under
@@ -54,8 +54,8 @@ The cases that the review of the landed circuit added beside R12:
 The plan's revised pass-gate drive was reviewed (R13 to R18); the cells built to it were then read by a
 fresh reviewer who had only the specification, the plan and the cells, and who ran their own cases on the
 schematic (D1 to D11, doc/design_review.rst). Figures in this table are from `signoff run
-signoff/zamreg.toml -j 8` on the working tree that became the commit named in signoff/README.md, core
-extracted, unless a row says otherwise; the reviewer's figures are marked as such.
+signoff/zamreg.toml -j 8` in `.ci/run` on a clean clone at commit d966137, core extracted, unless a row says
+otherwise; the reviewer's figures are marked as such.
 
 | finding | run or test | result |
 |---|---|---|
