@@ -5,13 +5,16 @@
 * 20 mA at VIN - VOUT = 0.28 V needs VSG = 1.10 V at ss_cold, so PG stays near 0.4 V there.
 XMP VOUT PG VIN VIN sg13_hv_pmos w=4000u l=0.45u ng=200
 
-* Cp across the pass device: 55 um square, about 4.5 pF
+* Cp across the pass device: 60 um square, about 5.4 pF
 * With 45 um the pass-gate loop's floor at ff_hot, 50 uA, 0 pF was 8.3 deg (a resonance near 100 kHz);
-* 55 um gives 10.5 deg or more, for 3 deg of margin at 50 uA, 100 pF.
+* 55 um gave 10.5 deg or more. With the damping stage's push limit and the pull mirror at 3 times, the
+* pass-gate margin at ff_hot, 50 uA was 44.7 deg at 0 pF and 47.6 at 100 pF (extracted core); Cp
+* trades the two (schematic: 55 um 47.4 / 48.3 deg, 60 um 49.4 / 47.0, 65 um 50.2 / 45.5), and 60 um
+* balances them.
 * It sits on the pass side of PG, so the loop bench's pass-gate break sees it in the pass device's
 * path: on the core side it formed a local loop Cp - VOUT - Cm1 - N1 - second stage with a
 * right-half-plane pole in the break's measurement. It splits PG from VOUT above the loop's UGF.
-XCP PG VOUT cap_cmim w=55u l=55u
+XCP PG VOUT cap_cmim w=60u l=60u
 
 * divider 2R:R, three equal 40 kOhm units
 * 4 x 616 um: with 2 x 308 um units the ratio error at VOUT was 0.95 mV sigma (tt, 8 samples); four times

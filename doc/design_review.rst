@@ -71,9 +71,9 @@ results of those runs are in doc/review.md.
    * - R13: with a low damping corner the 1 to 10 mA step holds VOUT low while M4's gate recovers
      - high
      - plan: f4 of 0.2 to 0.5 MHz and a pull-down of a fixed current less a copy of MN3's. Built: the
-       class-AB pull (10 uA less 1.5 copies of MN3, mirrored 2.5 times) and a slew boost; f4 is near 30
-       to 80 kHz, because a higher f4 takes the pass-gate floor below -18 deg (doc/design-notes.md). Not
-       fixed: the step misses, see D1
+       class-AB pull (10 uA less 1.5 copies of MN3, mirrored 3 times); f4 near 20 kHz, because a higher
+       f4 takes the pass-gate floor below -18 deg (doc/design-notes.md), with the push and return limits
+       of D1 and D3 for the large-signal recovery
      - load_step; lstep prints FB - VREF and M4's current at the undershoot
    * - R14: with a low corner the start-up misses 20 us
      - medium
@@ -101,23 +101,31 @@ results of those runs are in doc/review.md.
        quiescent current through Cm2, the class-AB pull reaches 25 uA and the boost trips only after N1
        has fallen 110 to 190 mV
      - high
-     - not fixed. Proposed: a one-sided clamp on G4 that bounds M4's push to about twice its quiescent
-       current, and a proportional pull-down from a low-impedance node in place of the relay boost
-     - load_step (lstep, every corner), listed
+     - fixed as proposed, in part: a push limit in the damping stage (a sense copy of M4 against a fixed
+       sink, the excess fed back into G4) holds M4 near 1.2 to 1.3 times its quiescent current; the pull
+       mirror is 3 times (30 uA at most); the relay boost is removed. 59 mV at ss_cold on the schematic
+       (914 mV before); see doc/review.md for the extracted figures
+     - load_step (lstep, every corner)
    * - D2: the slew boost drives a 20 MHz limit cycle after the step
      - high
-     - not fixed (MB was made 1u/0.5u, which shortened but did not end it); same proposal as D1
+     - fixed: the boost is removed; with the push bounded it no longer switched in the step, and its
+       removal changed no load-step figure
      - lstep, load_release
    * - D3: after a fast release G4 is pushed above VIN and M4 stays off for 20 to 46 us; with M4 off the
        pass-gate margin is 6.9 deg at 50 uA, 100 pF
      - high
-     - not fixed. Proposed: a one-sided fast return for G4 from above, and a bleed on VOUT above 1.25 V
-     - load_release (VOUT within 1 % from 10 us after each edge), listed where missed
+     - fixed in part: a return limit (a second sense copy against 0.31 uA from the bias) pulls G4 down
+       once M4 falls below about 0.6 times its current; the small step 10 us after the 10 to 1 mA return
+       rings by under 3 % (233 % at ss_cold without it). No bleed on VOUT: below the 50 uA minimum load
+       (1.2 and 10 uA into 100 pF) the loop relaxes in a 5 us cycle after the calibration's release
+       (doc/design-notes.md), which the datasheet states
+     - load_release, small_step_ringing (lstep)
    * - D4: f4 (80 kHz, R4 Cm2 1.9 us) and Cp (4.5 pF) are outside the plan's figures, and the two levers
        conflict: a high f4 takes the floor below -18 deg, a low one breaks the push and recovery
      - medium
-     - the low f4 is kept and the conflict is written down (doc/design-notes.md); the plan is not the
-       project's to edit
+     - the low f4 is kept (six diodes in series, near 20 kHz) and the conflict is resolved in large signal
+       by the push and return limits, so the diode only sets the small-signal corner; Cp is 60 um (5.4 pF).
+       The plan is not the project's to edit
      - loop (pass_gate_floor, phase_margin), lstep
    * - D5: the offset before trim is 5.8 mV sigma (15 seeds), 3 sigma near the +-16 mV trim range; the
        amplifier's mirror MN1/MN2 dominates
@@ -127,17 +135,21 @@ results of those runs are in doc/review.md.
    * - D6: during calibration the boost pulls PG 195 mV below VIN against the pull-up, and VOUT leaks to
        0.48 V on a 1 MOhm load at ff, 105 C
      - medium
-     - not fixed; proposed an NMOS from Y to VSS gated by CAL_HV
-     - startup (vout_min_cal_v); a highest output during calibration is not printed yet
+     - fixed by removing the boost: while calibrating the output stays below 0.03 V on a 1.2 uA load at
+       ff_hot and ss_cold (startup at iload = 1.2 uA, schematic; no row prints it)
+     - startup (vout_min_cal_v); a highest output during calibration is not printed
    * - D7: after the calibration's release VOUT overshoots to 1.40 V (ff, 105 C, 50 uA) and settles in
        3.9 to 5.9 us
      - medium
-     - not fixed; within the start-up row's 20 us
+     - improved by the limits: the overshoot after the release is 1.232 V at tt, 50 uA (1.48 V before,
+       schematic)
      - startup, startup_light_unloaded
    * - D8: G4's nanoamp path makes the operating point unreliable; a 10 us transient fallback leaves M4 at
        2.1 uA
      - medium
-     - the fallback runs 60 us (signoff's spice init), and loop prints M4's current beside its margins
+     - the fallback runs 60 us with the supplies ramped over 20 us (signoff's spice init), and loop prints
+       M4's current beside its margins; with the push limit's gain at 16 the extracted core's fallback
+       diverged at tt, at 4 it converges (doc/design-notes.md, operating points)
      - loop, psr, zout at every corner (doc/design-notes.md, operating points)
    * - D9: quiescent 120.5 uA at 1.8 V, over the 120 uA budget (limit 130 uA at tt)
      - low

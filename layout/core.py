@@ -3,12 +3,13 @@
     $PYTHON_EXE layout/core.py build/gds/core.gds
 
 Devices are the kit's PCells (library SG13_dev). Floorplan, bottom up: two rows across the whole block,
-M4 with its diode stack MKD in the middle (ntap ring), and above it the replica sink MN4S with MN8 and
-the stack MKS in the middle (ptap ring); over them on the left the second stage's NMOS and the switches
-beside the mirror with MN3, MN3B and MN3C (ptap rings), a band of Metal4 lines, and the PMOS at VIN
-beside the input pair in its own well at TAIL; on the right Cm1 and Cm2 side by side. Wiring: Metal1 up
-and down from the devices, Metal2 buses along each row, Metal3 trunks up and down, Metal4 lines across
-the band. Cm1 meets its two lines at its left edge; Cm2 drops onto the buses of the MN4S row below it.
+M4 with its diode stack MKD and the limits' sense copies in the middle (ntap ring), and above it the
+replica sink MN4S with MN8, the push limit's sink MLR, the limits' small NMOS mirrors and the stack MKS
+in the middle (ptap ring); over them on the left the second stage's NMOS and the switches beside the
+mirror with MN3 and MN3B (ptap rings), a band of Metal4 lines, and the PMOS at VIN beside the input
+pair in its own well at TAIL; on the right Cm1 and Cm2 side by side. Wiring: Metal1 up and down from
+the devices, Metal2 buses along each row, Metal3 trunks up and down, Metal4 lines across the band. Cm1
+meets its two lines at its left edge; Cm2 drops onto the buses of the MN4S row below it.
 """
 
 import os
@@ -31,22 +32,31 @@ MN12 = (10, 1, 2)     # ea.spice XMN1 XMN2, mirror: drawn as MIRROR_UNITS finger
 MEQ = (1, 0.45, 1)    # ea.spice XMEN XMEP, equaliser
 MN3 = (10, 1, 2)      # second_stage.spice XMN3, in the mirror's finger, half on each side of it
 MN3B = (15, 1, 3)     # second_stage.spice XMN3B, in the mirror's finger, left of MN3
-MN3C = (5, 1, 1)      # second_stage.spice XMN3C, in the mirror's finger, right of MN3
 MP3 = (5, 0.5, 1)     # second_stage.spice XMP3, push mirror input
 MP4 = (10, 0.5, 2)    # second_stage.spice XMP4, in MP3's finger either side of it
 MP6 = (10, 2, 1)      # second_stage.spice XMP6
 MP7 = (20, 2, 2)      # second_stage.spice XMP7, in MP6's finger either side of it
-MP7B = (1.2, 2, 1)    # second_stage.spice XMP7B, slew boost
 MNX = (2, 0.5, 2)     # second_stage.spice XMNX, pull mirror input
-MN5 = (5, 0.5, 5)     # second_stage.spice XMN5, in MNX's finger, common centroid with it
-MB = (1, 0.5, 1)      # second_stage.spice XMB, slew boost
+MN5 = (6, 0.5, 6)     # second_stage.spice XMN5, in MNX's finger, common centroid with it
 MP8 = (16, 1, 2)      # dfc.spice XMP8
 MP9 = (16, 1, 2)      # dfc.spice XMP9, in MP8's finger, common centroid
 MN8 = (16, 1, 16)     # dfc.spice XMN8, half on each side of the MKS stack
 M4 = (128, 1, 128)    # dfc.spice XM4, half on each side of the MKD stack
-MKD = (1, 1, 4)       # dfc.spice XMKD1..4: four in series, each sharing a diffusion with the next
-MKS = (1, 1, 4)       # dfc.spice XMKS1..4, likewise
+MKD = (1, 1, 6)       # dfc.spice XMKD1..6: six in series, each sharing a diffusion with the next
+MKS = (1, 1, 6)       # dfc.spice XMKS1..6, likewise
 MN4S = (128, 1, 128)  # dfc.spice XMN4S, half on each side of MN8 and the MKS stack
+MLS = (8, 1, 8)       # dfc.spice XMLS, push limit's sense of M4: in its finger, half each side of MKD
+MLR = (9, 1, 9)       # dfc.spice XMLR, in MN8's finger next to it, 4 left of the stack and 5 right
+MLD = (1, 1, 1)       # dfc.spice XMLD, push limit's NMOS mirror input
+MLM = (2, 1, 2)       # dfc.spice XMLM, in MLD's finger either side of it
+MLP = (1, 1, 1)       # dfc.spice XMLP, push limit's PMOS mirror input, in M4's row and finger
+MLC = (2, 1, 2)       # dfc.spice XMLC, in MLP's finger, half on each side of it
+MUS = (2, 1, 2)       # dfc.spice XMUS, return limit's sense of M4: in its finger, one each side of MKD
+MUD = (1, 1, 1)       # dfc.spice XMUD, return limit's sense mirror input
+MUM = (1, 1, 1)       # dfc.spice XMUM, beside MUD
+MUR = (1, 1, 1)       # dfc.spice XMUR, 1 um of MP8 at its L, between MP8's two fingers
+MUE = (1, 1, 1)       # dfc.spice XMUE, return limit's output mirror input
+MUG = (8, 1, 8)       # dfc.spice XMUG, in MUE's finger, half on each side of it
 CM2 = (52, 52)        # dfc.spice XCM2, cap_cmim
 CM1 = (52, 52)        # core.spice XCM1, cap_cmim
 MCN = (10, 0.45, 2)   # core.spice XMCN, Cm1 cut switch
@@ -54,10 +64,10 @@ MCP = (20, 0.45, 4)   # core.spice XMCP, Cm1 cut switch
 MIRROR_UNITS = 2      # fingers of XMN1 and of XMN2
 
 PORTS = "VIN VSS VREF FB VOUT PG N1 N1D CAL_HV CALB_HV EQ_HV EQB_HV IB_EA IB_SS IB_DFC".split()
-# nets on Metal4 lines in the band between lower and upper groups, bottom first; the first three reach
+# nets on Metal4 lines in the band between lower and upper groups, bottom first; the first four reach
 # the trunks up from the rows, CMV and N1 reach Cm1. N1 lies between CMV (Cm1's other plate) and TAIL,
 # away from PG, which the second stage drives in phase with N1.
-LINES = "PG D8 VIN CMV N1 TAIL CAL_HV N1D INA INB D3 X Y VOUT".split()
+LINES = "PG D8 VIN U CMV N1 TAIL CAL_HV N1D INA INB D3 X VOUT".split()
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
      "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
@@ -129,10 +139,15 @@ def mirror_pair(a, a_nets, b, b_nets):
     return centred(ua + a_nets, na, ub + b_nets, nb)
 
 
+def part(size, k, nets):
+    """k of the fingers of a device of size (w, l, ng), drawn as one device."""
+    return (size[0] / size[2] * k, size[1], k) + nets
+
+
 def halves(size, nets):
     """A device of an even number of fingers as two devices of half its size."""
     assert size[2] % 2 == 0
-    return (size[0] / 2, size[1], size[2] // 2) + nets
+    return part(size, size[2] // 2, nets)
 
 
 class Group:
@@ -144,6 +159,7 @@ class Group:
 
     def __init__(self, name, kind, ring_net, devices, top_tracks, bottom_tracks):
         self.name, self.cell, self.ring_net, self.points = name, ly.create_cell(name), ring_net, {}
+        self.devices = devices
         pmos = kind == "pmosHV"
         tops = [t.split() for t in top_tracks.split("|")]
         bots = [t.split() for t in bottom_tracks.split("|")] if bottom_tracks else []
@@ -205,6 +221,14 @@ class Group:
         via(self.cell, x, y, "Metal1", "Metal2")
         self.points.setdefault(net, []).append((x, y))
 
+    def gates_of(self, device):
+        """x of the gate contact of each device drawn as `device`."""
+        return [gx for gx, d in zip(self.gates, self.devices) if d == device]
+
+    def at(self, net, y):
+        """x of the net's contacts on the track at y."""
+        return [px for px, py in self.points[net] if py == y]
+
     def place(self, x, y):
         """Put the ring's lower left corner at x, y."""
         dx, dy = x - self.ring[0], y - self.ring[1]
@@ -251,6 +275,14 @@ def trunk(net, x, ys, vias):
     return x
 
 
+def trunk_near(net, xs, ys, vias):
+    """A trunk at the free place nearest to the middle of xs: on one of them or 0.7 um either side."""
+    mean = sum(xs) / len(xs)
+    x = min((c + dx for c in xs for dx in (0, -0.7, 0.7) if free(net, c + dx, ys)),
+            key=lambda c: abs(c - mean))
+    return trunk(net, x, ys, vias)
+
+
 def label(layer, x, y, net):
     index = ly.layer(*PIN[layer])
     top.shapes(index).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
@@ -267,46 +299,57 @@ pA, pB, pD = p_unit + ("TAIL", "INA", "N1D"), p_unit + ("TAIL", "INB", "N1"), p_
 pair = Group("pair", "pmosHV", "TAIL", [pD] + [pA, pB, pB, pA] * (pair_fingers // 2) + [pD],
              "N1D | N1", "INA | INB")
 
-# mirror A B B A between the halves of XMN3, XMN3B to the left and XMN3C to the right, all in units of
-# the mirror's width and length
-(m_unit, n12), (_, n3), (_, n3b), (_, n3c) = (unit(s, mirror_w) for s in (MN12, MN3, MN3B, MN3C))
+# mirror A B B A between the halves of XMN3, XMN3B to the left, all in units of the mirror's width and
+# length
+(m_unit, n12), (_, n3), (_, n3b) = (unit(s, mirror_w) for s in (MN12, MN3, MN3B))
 assert n3 % 2 == 0
 m3 = [m_unit + ("VSS", "N1", "D3")] * (n3 // 2)
 mirror = Group("mirror", "nmosHV", "VSS", [m_unit + ("VSS",) * 3] + [m_unit + ("VSS", "N1", "X")] * n3b + m3
                + centred(m_unit + ("VSS", "N1D", "N1"), n12, m_unit + ("VSS", "N1D", "N1D"), n12) + m3
-               + [m_unit + ("VSS", "N1", "Y")] * n3c + [m_unit + ("VSS",) * 3],
-               "X D3 Y | N1D | N1", "N1D | N1")
+               + [m_unit + ("VSS",) * 3],
+               "X D3 | N1D | N1", "N1D | N1")
 
+# MUR, a sliver of MP8, between MP8's two fingers: MP9 MP8 MUR MP8 MP9
+p89 = mirror_pair(MP8, ("VIN", "IB_DFC", "IB_DFC"), MP9, ("VIN", "IB_DFC", "D8"))
 pvin = Group("pvin", "pmosHV", "VIN",
              mirror_pair(MPB, ("VIN", "IB_EA", "IB_EA"), MPT, ("VIN", "IB_EA", "TAIL"))
              + mirror_pair(MP6, ("VIN", "IB_SS", "IB_SS"), MP7, ("VIN", "IB_SS", "X"))
-             + [MP7B + ("VIN", "IB_SS", "Y")]
-             + mirror_pair(MP8, ("VIN", "IB_DFC", "IB_DFC"), MP9, ("VIN", "IB_DFC", "D8"))
+             + p89[:2] + [MUR + ("VIN", "IB_DFC", "U")] + p89[2:]
              + mirror_pair(MP3, ("VIN", "D3", "D3"), MP4, ("VIN", "D3", "PG"))
              + [MEQ + ("N1D", "EQB_HV", "N1"), MCP + ("CMV", "CAL_HV", "VOUT")],
-             "TAIL X Y D8 PG N1D N1 CMV | IB_EA IB_SS IB_DFC D3 VOUT",
+             "TAIL X D8 PG N1D N1 CMV | IB_EA IB_SS IB_DFC D3 VOUT | U",
              "IB_EA IB_SS IB_DFC D3 EQB_HV CAL_HV")
 
 nmisc = Group("nmisc", "nmosHV", "VSS",
               mirror_pair(MNX, ("VSS", "X", "X"), MN5, ("VSS", "X", "PG"))
-              + [MB + ("VSS", "Y", "PG"), MCN + ("CMV", "CALB_HV", "VOUT"),
+              + [MCN + ("CMV", "CALB_HV", "VOUT"),
                  MSW + ("FB", "CALB_HV", "INA"), MSW + ("INA", "CAL_HV", "VREF"),
                  MSW + ("VREF", "VIN", "INB"), MEQ + ("N1", "EQ_HV", "N1D")],
-              "PG CMV FB INA VREF INB N1 N1D | X VOUT", "X Y CALB_HV CAL_HV VIN EQ_HV")
+              "PG CMV FB INA VREF INB N1 N1D | X VOUT", "X CALB_HV CAL_HV VIN EQ_HV")
 
-# the damping stage's mirrors in fingers of one size: M4 : MKD at VIN and MN4S : MN8 : MKS at VSS, each
-# stack in the middle of its row and over the other, with a dummy finger at each end
+# the damping stage's mirrors in fingers of one size: M4 : MLS : MUS : MKD at VIN and MN4S : MN8 :
+# MLR : MKS at VSS, each stack near the middle of its row, with a dummy finger at each end. The sense
+# copies MLS and MUS in halves either side of MKD share M4's centroid; MLR's 9 fingers are odd, and 4
+# and 5 put its centroid 2 um from MN8's. The limits' small mirrors sit beside the stacks, where S, T
+# and U reach both rows; MLP-MLC at the right end of M4's row keeps M4 whole about its stack.
 p_dummy = (M4[0] / M4[2], M4[1], 1) + ("VIN",) * 3
 n_dummy = (MN4S[0] / MN4S[2], MN4S[1], 1) + ("VSS",) * 3
+m4_sense = [halves(MLS, ("VIN", "G4", "S")), halves(MUS, ("VIN", "G4", "T"))]
 m4_row = Group("m4_row", "pmosHV", "VIN",
-               [p_dummy, halves(M4, ("VIN", "G4", "PG")), MKD + ("VIN", "G4", "G4", "series"),
-                halves(M4, ("VIN", "G4", "PG")), p_dummy],
-               "PG | G4", "G4")
+               [p_dummy, halves(M4, ("VIN", "G4", "PG"))] + m4_sense + [MKD + ("VIN", "G4", "G4", "series")]
+               + m4_sense[::-1] + [halves(M4, ("VIN", "G4", "PG"))]
+               + [halves(MLC, ("VIN", "P", "G4")), MLP + ("VIN", "P", "P"), halves(MLC, ("VIN", "P", "G4")),
+                  p_dummy],
+               "PG P | G4 | S | T", "G4 P")
 mn4s_row = Group("mn4s_row", "nmosHV", "VSS",
                  [n_dummy, halves(MN4S, ("VSS", "D8", "PG")), halves(MN8, ("VSS", "D8", "D8")),
-                  MKS + ("G4", "D8", "VSS", "series"), halves(MN8, ("VSS", "D8", "D8")),
-                  halves(MN4S, ("VSS", "D8", "PG")), n_dummy],
-                 "PG | G4 | D8", "D8")
+                  part(MLR, 4, ("VSS", "D8", "S"))]
+                 + [halves(MUG, ("VSS", "U", "G4")), MUE + ("VSS", "U", "U"), halves(MUG, ("VSS", "U", "G4")),
+                    MUD + ("VSS", "T", "T"), MUM + ("VSS", "T", "U"), MKS + ("G4", "D8", "VSS", "series")]
+                 + mirror_pair(MLD, ("VSS", "S", "S"), MLM, ("VSS", "S", "P"))
+                 + [part(MLR, 5, ("VSS", "D8", "S")), halves(MN8, ("VSS", "D8", "D8")),
+                    halves(MN4S, ("VSS", "D8", "PG")), n_dummy],
+                 "PG | G4 | D8 | S | U P | T", "D8 | S T U")
 
 # --- Floorplan ---------------------------------------------------------------------------------
 # the two rows centred on one axis; between an ntap and a ptap ring the well's 0.7 um and NW.f1's 0.62
@@ -341,32 +384,41 @@ for g in groups:
     for net, (ys, layers, xs) in plan.items():
         if net in LINES:
             ys, layers = ys + [LINE_Y[net]], layers + ["Metal4"]
-        mean = sum(xs) / len(xs)
-        x = min((c + dx for c in xs for dx in (0, -0.7, 0.7) if free(net, c + dx, ys)),
-                key=lambda c: abs(c - mean))
-        trunks[net] = [trunk(net, x, ys, layers)]
+        x = trunk_near(net, xs, ys, layers)
+        trunks[net] = [x]
         if net in LINES:
             line_x.setdefault(net, []).append(x)
     buses(g, trunks)
 
-# the rows: PG joined over each half of M4, G4 over the stacks, D8 at the left half of MN8; PG, D8
-# and VIN up to their lines in a column between the upper groups and Cm1
+# the rows: PG joined over each half of M4, G4 over the stacks, D8 at the left half of MN8; the
+# limits' S, T and P across both rows at their small mirrors, U from its gate to its drains at MUE;
+# PG, D8, VIN and U (from MUR) up to their lines in a column between the upper groups and Cm1
 gap_x = max(pair.ring[2], mirror.ring[2]) + 0.7 + 1.0
 p, n = m4_row, mn4s_row
-pg = [trunk("PG", x, [p.tracks["PG"], n.tracks["PG"]], ["Metal2"] * 2) for x in (p.gates[1], p.gates[3])]
-g4 = trunk("G4", p.gates[2], [p.gate_tracks["G4"], p.tracks["G4"], n.tracks["G4"]], ["Metal2"] * 3)
-p_trunks = {"PG": pg, "G4": [g4]}
+pg = [trunk("PG", x, [p.tracks["PG"], n.tracks["PG"]], ["Metal2"] * 2)
+      for x in p.gates_of(halves(M4, ("VIN", "G4", "PG")))]
+g4 = trunk("G4", p.gates_of(MKD + ("VIN", "G4", "G4", "series"))[0],
+           [p.gate_tracks["G4"], p.tracks["G4"], n.tracks["G4"]], ["Metal2"] * 3)
+limit = {net: [trunk_near(net, g.at(net, g.gate_tracks[net]), ys, ["Metal2"] * 3)]
+         for net, g, ys in (("S", n, [p.tracks["S"], n.gate_tracks["S"], n.tracks["S"]]),
+                            ("T", n, [p.tracks["T"], n.gate_tracks["T"], n.tracks["T"]]),
+                            ("P", p, [p.gate_tracks["P"], p.tracks["P"], n.tracks["P"]]))}
+p_trunks = {"PG": pg, "G4": [g4], **limit}
 n_trunks = {"PG": pg + [trunk("PG", gap_x, [n.tracks["PG"], LINE_Y["PG"]], ["Metal2", "Metal4"])],
-            "G4": [g4],
-            "D8": [trunk("D8", n.gates[2], [n.gate_tracks["D8"], n.tracks["D8"]], ["Metal2"] * 2),
-                   trunk("D8", gap_x + 0.7, [n.gate_tracks["D8"], LINE_Y["D8"]], ["Metal2", "Metal4"])]}
+            "G4": [g4], **limit,
+            "D8": [trunk("D8", n.gates_of(halves(MN8, ("VSS", "D8", "D8")))[0],
+                         [n.gate_tracks["D8"], n.tracks["D8"]], ["Metal2"] * 2),
+                   trunk("D8", gap_x + 0.7, [n.gate_tracks["D8"], LINE_Y["D8"]], ["Metal2", "Metal4"])],
+            "U": [trunk_near("U", n.at("U", n.gate_tracks["U"]), [n.gate_tracks["U"], n.tracks["U"]],
+                             ["Metal2"] * 2),
+                  trunk("U", gap_x + 2.1, [n.gate_tracks["U"], LINE_Y["U"]], ["Metal2", "Metal4"])]}
 trunk("VIN", gap_x + 1.4, [p.bars[1], LINE_Y["VIN"]], ["Metal1", "Metal4"])
-for net in ("PG", "D8", "VIN"):
-    line_x[net].append(gap_x + 0.7 * ("PG", "D8", "VIN").index(net))
+for i, net in enumerate(("PG", "D8", "VIN", "U")):
+    line_x[net].append(gap_x + 0.7 * i)
 
 # Cm1 right of the column, Cm2 right of Cm1, both just above the MN4S row
 cap_y = n.ring[3] + 1.5
-cmv_x = gap_x + 1.4 + 2.0                  # the top plate's via, clear of the bottom plate's tab
+cmv_x = gap_x + 2.1 + 2.0                  # the top plate's via, clear of the bottom plate's tab
 n1_x = cmv_x + 2.0
 cm1_x = n1_x + 1.6
 cm2_x = cm1_x + CM1[0] + 0.6 + 3.0 + 0.6

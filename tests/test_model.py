@@ -114,84 +114,58 @@ class Fits(unittest.TestCase):
         with self.assertRaises(zm.BenchError):
             zm.amplifier_swing(v, np.zeros_like(v), 0.7, 12e-6)
 
-    # the second stage and its boost as fitted at tt on the schematic (model/zamreg.va's form)
-    STAGE = {"is2": 2.25e-6, "vt2": 0.574, "vs2": 0.0554, "th2": 0.5, "ip2": 246e-6, "ipl": 101.7e-6,
-             "i3off": 14.95e-6, "wpl": 0.01, "i3b": 0.63e-6, "uy": 0.117, "isb": 0.171e-6, "vtb": 0.5,
-             "vsb": 0.0219, "isink": 7.3e-6}
+    # the second stage as fitted at tt on the schematic (model/zamreg.va's form)
+    STAGE = {"is2": 2.67e-6, "vt2": 0.578, "vs2": 0.0584, "th2": 0.08, "ip2": 245e-6, "ipl": 30.2e-6,
+             "i3off": 14.95e-6, "wpl": 0.01, "isink": 8.1e-6}
 
     def stage_data(self):
-        s, vin = self.STAGE, 1.65
+        s = self.STAGE
         v = np.arange(0, 1.661, 0.002)
-        i = zm.stage_current(s, v, vin)
-        op = v[np.argmin(np.abs(i))]
-        v_off = op - np.array([0.2, 0.25, 0.3, 0.4])
-        i3 = zm.mn3_current(s, v_off)
-        return s, vin, v, i, op, v_off, zm.push_from(s, i3) - zm.pull_current(s, i3) - s["isink"]
+        i = zm.stage_current(s, v)
+        return s, v, i, v[np.argmin(np.abs(i))]
 
     def test_second_stage(self):
-        s, vin, v, i, op, v_off, i_off = self.stage_data()
-        fit = zm.fit_second_stage(v, i, vin, op, v_off, i_off)
-        model = zm.stage_current(fit, v, vin)
+        s, v, i, op = self.stage_data()
+        fit = zm.fit_second_stage(v, i, op)
+        model = zm.stage_current(fit, v)
         # the curve over all of N1 within 1 % of its range, and its slope at the operating point within 5 %
         self.assertLess(np.abs(model - i).max(), 0.01 * (i.max() - i.min()))
         k = np.argmin(np.abs(v - op))
         self.assertAlmostEqual(np.gradient(model, v)[k] / np.gradient(i, v)[k], 1.0, delta=0.05)
-        # the pull at its most, the boost's threshold, MN3 in weak and in strong inversion
+        # the pull at its most, PG's fixed sink, MN3 in weak and in strong inversion
         self.assertAlmostEqual(fit["ipl"] / s["ipl"], 1.0, delta=0.05)
-        self.assertAlmostEqual(fit["vb"], 0.553, delta=0.004)
+        self.assertAlmostEqual(fit["isink"] / s["isink"], 1.0, delta=0.1)
         for n1 in (0.55, 0.65, 0.9):
             self.assertAlmostEqual(float(zm.mn3_current(fit, n1) / zm.mn3_current(s, n1)), 1.0, delta=0.15)
-        # the pull's cut-off and the boost's threshold as MN3's current
+        # the pull's cut-off as MN3's current, and MN3's onset below the operating point
         self.assertAlmostEqual(fit["i3off"] / s["i3off"], 1.0, delta=0.15)
-        self.assertAlmostEqual(fit["i3b"] / s["i3b"], 1.0, delta=0.15)
+        self.assertTrue(0.4 < fit["v_on"] < op)
+
+    def test_second_stage_pull_doubled(self):
+        # twice the pull and its cut-off at twice MN3's current: told apart, not fitted as the same stage
+        s, v, _, _ = self.stage_data()
+        double = dict(s, ipl=2 * s["ipl"], i3off=2 * s["i3off"])
+        i = zm.stage_current(double, v)
+        fit = zm.fit_second_stage(v, i, v[np.argmin(np.abs(i))])
+        self.assertAlmostEqual(fit["ipl"] / double["ipl"], 1.0, delta=0.05)
+        self.assertAlmostEqual(fit["i3off"] / double["i3off"], 1.0, delta=0.15)
 
     def test_second_stage_unusable(self):
-        s, vin, v, i, op, v_off, i_off = self.stage_data()
-        # turned over (a sign swap): no pull cut-off where the slope drops
+        s, v, i, op = self.stage_data()
+        # a sign swap: no pull at the bottom of the sweep; turned over: PG does not balance at N1's operating
+        # point; the operating point off by 0.2 V
+        for turned in (-i, -i[::-1]):
+            with self.assertRaises(zm.BenchError):
+                zm.fit_second_stage(v, turned, op)
         with self.assertRaises(zm.BenchError):
-            zm.fit_second_stage(v, -i[::-1], vin, op, v_off, i_off)
-        # no boost-off current
+            zm.fit_second_stage(v, i, op + 0.2)
+        # a sweep that stops at the operating point, one that starts above MN3's onset, one garbled
         with self.assertRaises(zm.BenchError):
-            zm.fit_second_stage(v, i, vin, op, v_off[:0], i_off[:0])
-        # a sweep that stops at the operating point
+            zm.fit_second_stage(v[v < op], i[v < op], op)
         with self.assertRaises(zm.BenchError):
-            zm.fit_second_stage(v[v < op], i[v < op], vin, op, v_off, i_off)
-
-    def test_boost_gate(self):
-        vin, uy = 1.65, 0.1
-        ratio = np.array([1e-3, 0.3, 0.9, 1.0, 1.1, 3.0, 30.0])
-        y = zm.boost_gate(ratio, vin, uy)
-        # MP7B's current equals ratio times it through MN3C
-        up = 1 - np.exp(-(vin - y) / uy)
-        down = 1 - np.exp(-y / uy)
-        self.assertLess(np.abs(up - ratio * down).max(), 1e-9)
-        # Y high below the threshold, low above it
-        self.assertGreater(y[0], vin - 0.01)
-        self.assertLess(y[-1], 0.01)
-        self.assertTrue(np.all(np.diff(y) < 0))
-
-    def test_boost(self):
-        s, vin = dict(self.STAGE), 1.65
-        t = np.arange(95e-9, 500e-9, 1e-9)
-        n1 = np.array([np.where(t < 100e-9, 0.712, np.where(t < 105e-9, 0.712 - d * (t - 100e-9) / 5e-9, 0.712 - d))
-                       for d in (0.2, 0.25, 0.3, 0.4)])
-        slew = 14.7e6
-        i3 = zm.mn3_current(s, n1)
-        i = zm.push_from(s, i3) - zm.pull_current(s, i3) - s["isink"] - zm.boost_response(s, t, n1, vin, slew)
-        # Y takes some 40 ns to turn MB on, 100 ns to reach most of it, and then MB sinks about 470 uA
-        self.assertGreater(i[-1, 45], -115e-6)
-        self.assertLess(i[-1, 105], -400e-6)
-        self.assertAlmostEqual(i[-1, -1], -581e-6, delta=10e-6)
-        start = dict(s, isb=2 * s["isb"], vtb=0.45, vsb=0.03)
-        fit = zm.fit_boost(start, t, n1, i, vin)
-        self.assertAlmostEqual(fit["slew"] / slew, 1.0, delta=0.05)
-        self.assertLess(fit["rms"], 3e-6)
-        # a slew twice as fast is told apart
-        fast = zm.push_from(s, i3) - zm.pull_current(s, i3) - s["isink"] - zm.boost_response(s, t, n1, vin, 2 * slew)
-        self.assertAlmostEqual(zm.fit_boost(start, t, n1, fast, vin)["slew"] / (2 * slew), 1.0, delta=0.05)
-        # no step turns the boost on
+            zm.fit_second_stage(v[v > 0.6], i[v > 0.6], op)
         with self.assertRaises(zm.BenchError):
-            zm.fit_boost(start, t, n1, np.full_like(i, -100e-6), vin)
+            zm.fit_second_stage(v, i[:-1], op)
 
     def test_sink_headroom(self):
         v = np.arange(0.05, 1.6, 0.01)
@@ -203,24 +177,29 @@ class Fits(unittest.TestCase):
             zm.fit_sink_headroom(v, -i, 1.65)
 
     def test_damping(self):
-        # M4 (gm4) from VIN into PG, Cm2 from PG to G4, G4 held to VIN by gk
+        # M4 (gm4) from VIN into PG, Cm2 from PG to G4, G4 held to VIN by gk and its own capacitance cg4
         f = np.logspace(3, 7.3, 80)
         w = 2 * np.pi * f
-        g, cpg, cm2, gk, gm4 = 10e-6, 0.7e-12, 4.06e-12, 0.8e-6, 404e-6
-        tau, amp = cm2 / gk, cm2 * (1 + gm4 / gk)
-        y = g + 1j * w * cpg + amp * 1j * w / (1 + 1j * w * tau)
+        g, cpg, cm2, cg4, gk, gm4 = 10e-6, 0.7e-12, 4.06e-12, 0.45e-12, 0.55e-6, 436e-6
+        g4 = 1j * w * cm2 / (gk + 1j * w * (cm2 + cg4))    # G4's move per volt of PG
+        y = g + 1j * w * cpg + 1j * w * cm2 * (1 - g4) + gm4 * g4
         fit = zm.fit_damping(f, y)
+        tau, amp = (cm2 + cg4) / gk, cm2 * (1 + gm4 / gk)
         self.assertAlmostEqual(fit["tau"] / tau, 1.0, delta=0.03)
         self.assertAlmostEqual(fit["amp"] / amp, 1.0, delta=0.03)
         self.assertAlmostEqual(fit["g"] / g, 1.0, delta=0.05)
-        network = zm.damping_network(fit["amp"], fit["tau"], cm2)
-        self.assertAlmostEqual(network["gm4"] / gm4, 1.0, delta=0.03)
+        network = zm.damping_network(fit["amp"], fit["tau"], cm2, gm4)
         self.assertAlmostEqual(network["gk"] / gk, 1.0, delta=0.03)
-        self.assertAlmostEqual(network["nk"] / (gm4 / gk), 1.0, delta=0.05)
-        self.assertAlmostEqual(network["f4"], gk / (2 * np.pi * cm2), delta=0.03 * gk / (2 * np.pi * cm2))
-        # a Miller capacitance below Cm2 itself gives no gm4
+        self.assertAlmostEqual(network["nk"] / (gm4 / gk), 1.0, delta=0.03)
+        self.assertAlmostEqual(network["cg4"] / cg4, 1.0, delta=0.1)
+        self.assertAlmostEqual(network["gm4_pg"] / (gm4 * cm2 / (cm2 + cg4)), 1.0, delta=0.03)
+        self.assertAlmostEqual(network["f4"] * 2 * np.pi * tau, 1.0, delta=0.03)
+        # a Miller capacitance below Cm2 itself gives no network; a gm4 below PG's own view of it gives a
+        # negative capacitance at G4
         with self.assertRaises(zm.BenchError):
-            zm.damping_network(0.5 * cm2, tau, cm2)
+            zm.damping_network(0.5 * cm2, tau, cm2, gm4)
+        with self.assertRaises(zm.BenchError):
+            zm.damping_network(fit["amp"], fit["tau"], cm2, 0.8 * gm4 * cm2 / (cm2 + cg4))
 
     def test_rail(self):
         f = np.logspace(3, 8, 101)
@@ -242,20 +221,119 @@ class Fits(unittest.TestCase):
             zm.fit_rail(f, y, tau, f_max=2e3)
 
     def test_damping_push(self):
-        is4, x0, vs4 = 15.9e-6, 1.37, 0.1
-        d = np.array([0.05, 0.1, 0.2, 0.3, 0.4, 0.5, -0.1, -0.3])
+        is4, x0, vs4 = 10.3e-6, 1.72, 0.075
+        d = np.linspace(-0.3, 0.3, 301)
         di = is4 * (zm.ekv(x0 + d / vs4) - zm.ekv(x0))
-        gm4 = float(is4 * zm.ekv_slope(x0) / vs4)
-        fit = zm.fit_damping_push(d, di, gm4)
-        self.assertAlmostEqual(fit["i4dc"] / float(is4 * zm.ekv(x0)), 1.0, delta=0.01)
+        fit = zm.fit_damping_push(d, di)
+        i4dc = float(is4 * zm.ekv(x0))
+        self.assertAlmostEqual(fit["i4dc"] / i4dc, 1.0, delta=0.01)
         self.assertAlmostEqual(fit["vs4"] / vs4, 1.0, delta=0.02)
+        self.assertAlmostEqual(fit["gm4"] / float(is4 * zm.ekv_slope(x0) / vs4), 1.0, delta=0.01)
         self.assertLess(fit["rms_rel"], 1e-3)
-        # M4's push is bounded below: the steps up take it only down to zero
-        self.assertAlmostEqual(di[-1], -float(is4 * zm.ekv(x0)), delta=1e-6)
-        # twice the steps' current at the same gm4 is another device, not a rescaled one
-        self.assertGreater(zm.fit_damping_push(d, 2 * di, gm4)["rms_rel"], 0.02)
+        # M4's push is bounded below: G4 raised takes it only down to zero
+        self.assertAlmostEqual(di[0], -i4dc, delta=1e-7)
+        # twice the current is twice the device, with its quiescent current and gm4
+        double = zm.fit_damping_push(d, 2 * di)
+        self.assertAlmostEqual(double["i4dc"] / (2 * i4dc), 1.0, delta=0.01)
+        self.assertAlmostEqual(double["gm4"] / (2 * fit["gm4"]), 1.0, delta=0.01)
+        # a gate moved the other way (a swapped sign) is no MOS curve
+        self.assertGreater(zm.fit_damping_push(-d, di)["rms_rel"], 0.05)
         with self.assertRaises(zm.BenchError):
-            zm.fit_damping_push(d[:3], di[:3], gm4)
+            zm.fit_damping_push(d[:3], di[:3])
+        with self.assertRaises(zm.BenchError):
+            zm.fit_damping_push(d, di[:-1])
+
+    def test_damping_rest(self):
+        # the diode's few nA between the limits, the limits' uA outside; the rest at 0.9084 V
+        v = np.arange(0.3, 1.65, 0.002)
+        i = np.where(v < 0.88, 40e-6 * (0.88 - v) / 0.1, 0.0) - 2e-8 * (v - 0.9084) / 0.01 \
+            - np.where(v > 0.95, 2e-6 * (v - 0.95) / 0.1, 0.0)
+        self.assertAlmostEqual(zm.damping_rest(v, i), 0.9084, delta=1e-5)
+        # G4 pulled where it is low and fed where it is high (a swapped sign), two crossings, none, garbled
+        for bad in (-i, np.where(np.abs(v - 1.2) < 0.01, 1e-9, i), i + 1e-3):
+            with self.assertRaises(zm.BenchError):
+                zm.damping_rest(v, bad)
+        with self.assertRaises(zm.BenchError):
+            zm.damping_rest(v[::-1], i[::-1])
+        with self.assertRaises(zm.BenchError):
+            zm.damping_rest(v, i[:-1])
+
+    # the limits as fitted at tt on the schematic, about M4's quiescent current of 38.5 uA
+    PUSH = {"g": 0.889, "i0": 46.2e-6, "w": 0.32e-6}
+    RETURN = {"g": 0.146, "i0": 23.9e-6, "w": 1.6e-6}
+    I4DC = 38.5e-6
+
+    def test_limits(self):
+        i4 = np.linspace(0, 500e-6, 2501)
+        # the push limit compresses into G4 towards 120 uA: only its points below a quarter of its largest count
+        push = zm.limit_current(self.PUSH, i4, "push")
+        push = 120e-6 * np.tanh(push / 120e-6)
+        current = push - zm.limit_current(self.RETURN, i4, "return")
+        for side, true in (("push", self.PUSH), ("return", self.RETURN)):
+            fit = zm.fit_limit(i4, current, self.I4DC, side)
+            self.assertAlmostEqual(fit["i0"] / true["i0"], 1.0, delta=0.01)
+            self.assertAlmostEqual(fit["g"] / true["g"], 1.0, delta=0.03)
+            self.assertLess(fit["w"], 3 * true["w"])
+            # twice the gain is told apart
+            self.assertAlmostEqual(zm.fit_limit(i4, 2 * current, self.I4DC, side)["g"] / true["g"], 2.0, delta=0.06)
+        # a swapped sign: the push limit pulling G4 and the return limit feeding it
+        for side in ("push", "return"):
+            with self.assertRaises(zm.BenchError):
+                zm.fit_limit(i4, -current, self.I4DC, side)
+        # no limit within the sweep, a short column, an unknown side
+        keep = (i4 > 30e-6) & (i4 < 44e-6)
+        with self.assertRaises(zm.BenchError):
+            zm.fit_limit(i4[keep], current[keep], self.I4DC, "push")
+        with self.assertRaises(zm.BenchError):
+            zm.fit_limit(i4, current[:-1], self.I4DC, "push")
+        with self.assertRaises(zm.BenchError):
+            zm.fit_limit(i4, current, self.I4DC, "both")
+
+    def limit_steps(self, side, p, levels):
+        t = np.arange(95e-9, 400e-9, 0.5e-9)
+        ramp = np.clip((t - 100e-9) / 5e-9, 0, 1)
+        i4 = np.array([self.I4DC * (1 + (m - 1) * ramp) for m in levels])
+        return t, i4, zm.limit_response(p, t, i4, side) * (1 if side == "push" else -1)
+
+    def test_limit_response(self):
+        # the push limit from rest to 1.7 times M4's quiescent current: nothing for the charge's time, then
+        # its static current; the return limit likewise, counted out of G4
+        p = dict(self.PUSH, q=0.2e-12, u=0.1, tau=4e-9)
+        t, i4, y = self.limit_steps("push", p, (1.0, 1.7))
+        self.assertLess(np.abs(y[0]).max(), 1e-12)
+        final = float(zm.limit_current(self.PUSH, 1.7 * self.I4DC, "push"))
+        self.assertAlmostEqual(y[1, -1] / final, 1.0, delta=0.01)
+        dead = 0.2e-12 / (1.7 * self.I4DC - self.PUSH["i0"])
+        self.assertLess(np.interp(100e-9 + 0.5 * dead, t, y[1]), 0.05 * final)
+        self.assertGreater(np.interp(100e-9 + 2 * dead + 20e-9, t, y[1]), 0.9 * final)
+        r = dict(self.RETURN, q=0.6e-12, u=0.12)
+        t, i4, y = self.limit_steps("return", r, (0.25,))
+        self.assertAlmostEqual(-y[0, -1] / float(zm.limit_current(self.RETURN, 0.25 * self.I4DC, "return")), 1.0,
+                               delta=0.01)
+
+    def test_limit_delay(self):
+        p = dict(self.PUSH, q=0.2e-12, u=0.1, tau=4e-9)
+        levels = tuple(float(m) for m in zm.PUSH_STEPS)
+        t, i4, y = self.limit_steps("push", p, levels)
+        fit = zm.fit_limit_delay(t, i4, y, self.PUSH, "push", 107e-9)
+        for name in ("q", "u", "tau"):
+            self.assertAlmostEqual(fit[name] / p[name], 1.0, delta=0.05)
+        # twice the charge is told apart
+        _, _, slow = self.limit_steps("push", dict(p, q=0.4e-12), levels)
+        self.assertAlmostEqual(zm.fit_limit_delay(t, i4, slow, self.PUSH, "push", 107e-9)["q"] / 0.4e-12, 1.0,
+                               delta=0.05)
+        r = dict(self.RETURN, q=0.6e-12, u=0.12)
+        t, i4, y = self.limit_steps("return", r, tuple(float(m) for m in zm.RETURN_STEPS))
+        fit = zm.fit_limit_delay(t, i4, y, self.RETURN, "return", 107e-9)
+        self.assertAlmostEqual(fit["q"] / r["q"], 1.0, delta=0.05)
+        self.assertEqual(fit["tau"], 0.0)
+        # the return limit's steps given as the push limit's (a swapped sign), steps that do not act, garbled
+        with self.assertRaises(zm.BenchError):
+            zm.fit_limit_delay(t, i4, -y, self.RETURN, "return", 107e-9)
+        with self.assertRaises(zm.BenchError):
+            zm.fit_limit_delay(t, i4, np.zeros_like(y), self.RETURN, "return", 107e-9)
+        with self.assertRaises(zm.BenchError):
+            zm.fit_limit_delay(t[:-1], i4, y, self.RETURN, "return", 107e-9)
 
     def test_pass(self):
         p = [5.9e-4, 0.58, 0.074, 1.68, 0.21]
@@ -284,33 +362,40 @@ class BenchPieces(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
 
-    def step_file(self, name, rest, jump):
-        t = np.arange(0, 300e-9, 0.5e-9)
-        i = np.where(t < 100e-9, rest, rest + jump)
-        np.savetxt(os.path.join(self.folder, name), np.column_stack([t, i]), fmt="%.8e")
-
-    def test_step_waveforms(self):
-        for d in ("0.1", "-0.1"):
-            self.step_file(f"pg_step_{d}", -2e-6, float(d) * 5e-4)
-        waves = zm.step_waveforms(self.folder, "pg_step", ("0.1", "-0.1"), 2, -2e-6, "PG")
-        self.assertAlmostEqual(waves[0][-1, 1], 48e-6, delta=1e-12)
-        # a transient that starts away from the DC operating point
-        with self.assertRaises(zm.BenchError):
-            zm.step_waveforms(self.folder, "pg_step", ("0.1",), 2, 20e-6, "PG")
-        # a step the bench did not write, or with a column short
-        with self.assertRaises(zm.BenchError):
-            zm.step_waveforms(self.folder, "pg_step", ("0.2",), 2, -2e-6, "PG")
-        write(self.folder, "pg_step_0.3", " 0 1\n 1e-9 2 3\n")
-        with self.assertRaises(zm.BenchError):
-            zm.step_waveforms(self.folder, "pg_step", ("0.3",), 2, -2e-6, "PG")
+    CORE = ".subckt core VIN VSS PG VOUT\n{}.ends core\n"
 
     def test_cm2_needs_one_capacitor_off_vout(self):
-        # Cp (PG to VOUT) alone, or two candidates: no simulation is run, the bench fails
-        for text in ("XCP PG VOUT cap_cmim w=45u l=45u\n",
-                     "XCM2 PG G4 cap_cmim w=52u l=52u\nXC9 PG K cap_cmim w=5u l=5u\n",
-                     "XCM2 PG G4 cap_cmim w=52u\n"):
+        # Cp (PG to VOUT) alone, two candidates, a size missing, or no core: no simulation is run, the bench fails
+        for text in (self.CORE.format("XCP PG VOUT cap_cmim w=45u l=45u\n"),
+                     self.CORE.format("XCM2 PG G4 cap_cmim w=52u l=52u\nXC9 PG K cap_cmim w=5u l=5u\n"),
+                     self.CORE.format("XCM2 PG G4 cap_cmim w=52u\n"),
+                     "XCM2 PG G4 cap_cmim w=52u l=52u\n"):
             with self.assertRaises(zm.BenchError):
                 zm.cm2_from_netlist(write(self.folder, "cells.spice", text))
+
+    def test_damping_gate_schematic_and_extracted(self):
+        # the schematic: Cm2 inside the damping stage's own subcircuit, instantiated in the core
+        schematic = (".subckt dfc VIN VSS PG IB\nXM4 PG G4 VIN VIN sg13_hv_pmos w=128u l=1u ng=128\n"
+                     "XCM2 PG G4 cap_cmim w=52u l=52u\n.ends dfc\n"
+                     + self.CORE.format("XDFC VIN VSS PG IB dfc\nXCP PG VOUT cap_cmim w=45u l=45u\n"))
+        cap = zm.damping_capacitor(write(self.folder, "schematic.spice", schematic))
+        self.assertEqual(cap, {"w": "52u", "l": "52u", "gate": "xcore.xdfc.g4"})
+        # extracted: flat in the core, the plates in either order, a continuation line
+        extracted = self.CORE.format("X171 xdfc_g4 PG cap_cmim\n+ l=52u w=52u\n")
+        self.assertEqual(zm.damping_capacitor(write(self.folder, "extracted.spice", extracted))["gate"],
+                         "xcore.xdfc_g4")
+        # the plate a port of the damping stage's subcircuit: the net the core ties to it
+        ported = (".subckt dfc VIN VSS PG GX\nXCM2 PG GX cap_cmim w=52u l=52u\n.ends dfc\n"
+                  + self.CORE.format("XDFC VIN VSS PG NET7 dfc\n"))
+        self.assertEqual(zm.damping_capacitor(write(self.folder, "ported.spice", ported))["gate"], "xcore.net7")
+        # a Cm2 outside the core, or a core whose port Cm2 is on
+        with self.assertRaises(zm.BenchError):
+            zm.damping_capacitor(write(self.folder, "outside.spice", ".subckt dfc PG G4\nXCM2 PG G4 cap_cmim w=5u "
+                                       "l=5u\n.ends dfc\n" + self.CORE.format("R1 PG VOUT 1k\n")))
+        with self.assertRaises(zm.BenchError):
+            zm.damping_capacitor(write(self.folder, "port.spice", self.CORE.format("XCM2 PG VSS cap_cmim w=5u l=5u\n")))
+        with self.assertRaises(zm.BenchError):
+            zm.damping_capacitor(os.path.join(self.folder, "none.spice"))
 
     def test_model_card_names_are_the_models(self):
         # every parameter the fit writes is one that model/zamreg.va declares, and the other way round

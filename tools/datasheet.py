@@ -632,9 +632,11 @@ zamreg is a capacitor-less low-dropout regulator for the LO and divider domain o
 IHP SG13G2. It delivers 1.2 V within 1.5 % after trim at 50 uA to 20 mA, from a 1.5 to 1.8 V rail shared
 with digital logic, from -40 to 105 C, and is stable from 0 to 100 pF of load with no external capacitor.
 The loop has three stages with damping-factor-control compensation: a PMOS-input error amplifier, a
-class-AB second stage with a slew boost and an hv PMOS pass device, with a damping stage from the rail and
-its capacitor (Cm2) at the pass gate that damp the non-dominant pole pair, a capacitor (Cp) across the pass
-device, and a Miller capacitor (Cm1) from the output to the amplifier.
+class-AB second stage and an hv PMOS pass device, with a damping stage from the rail and its capacitor (Cm2)
+at the pass gate that damp the non-dominant pole pair (its large-signal current bounded by a push limit and a
+return limit), a capacitor (Cp) across the pass device, and a Miller capacitor (Cm1) from the output to the
+amplifier. The load must be 50 uA or more: at 10 uA and less into 100 pF the loop relaxes in a 5 us cycle after
+the calibration's release.
 An rppd divider of one third feeds the output back. At enable, a small calibration logic on the SoC's 1.2 V
 supply ties both amplifier inputs to the reference and trims the amplifier's offset by a
 successive-approximation search on a 5-bit current DAC in the amplifier's load, about 1 mV a step over

@@ -278,7 +278,7 @@ def ekv_slope(x):
 
 
 # The second stage's static current into PG, as model/zamreg.va writes it; s, a dict, holds its parameters
-# (is2, vt2, vs2, th2, ip2; ipl, i3off, wpl; i3b, uy, isb, vtb, vsb; isink).
+# (is2, vt2, vs2, th2, ip2; ipl, i3off, wpl; isink).
 # The pull's cut-off is sharp: MN3B leaves saturation and MNX's current dies within a few kT/q of X,
 # about 1 % of the pull's most (a free width lets the fit trade it against MN3's slope)
 PULL_WIDTH = 0.01
@@ -286,7 +286,7 @@ PULL_WIDTH = 0.01
 
 def mn3_current(s, v):
     """MN3's current in units of the push (MP4 mirrors it 1:2): i3 = is2 F^2 / (1 + th2 vs2 F),
-    F = ln(1 + exp((V(N1) - vt2) / vs2)). MN3B and MN3C, whose gates are N1 too, carry fixed shares of it."""
+    F = ln(1 + exp((V(N1) - vt2) / vs2)). MN3B, whose gate is N1 too, carries a fixed share of it."""
     f = softplus((v - s["vt2"]) / s["vs2"])
     return s["is2"] * f * f / (1 + s["th2"] * s["vs2"] * f)
 
@@ -303,42 +303,39 @@ def pull_current(s, i3):
     return s["ipl"] * s["wpl"] * softplus((1 - i3 / s["i3off"]) / s["wpl"])
 
 
-def boost_gate(ratio, vin, uy):
-    """Y at rest: MP7B's current (1 - exp(-V(VIN, Y) / uy)) equal to ratio times it through MN3C
-    (1 - exp(-V(Y) / uy)); ratio = i3 / i3b, the boost's threshold at ratio = 1. Closed form in
-    a = exp(-V(VIN, Y) / uy): a^2 - (1 - ratio) a - ratio exp(-vin / uy) = 0."""
-    ratio = np.asarray(ratio, dtype=float)
-    e = math.exp(-vin / uy)
-    p = 1 - ratio
-    root = np.sqrt(p * p + 4 * ratio * e)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        a = np.where(p >= 0, 0.5 * (p + root), 2 * ratio * e / (root - p))
-    return vin + uy * np.log(np.maximum(a, 1e-300))
-
-
-def boost_current(s, y):
-    """MB's pull to VSS: isb F((V(Y) - vtb) / vsb)^2."""
-    return s["isb"] * ekv((y - s["vtb"]) / s["vsb"])
-
-
-def stage_current(s, v, vin):
-    """Net current into PG from the second stage and PG's fixed sink, Y at rest: push - pull - boost - isink."""
+def stage_current(s, v):
+    """Net current into PG from the second stage and PG's fixed sink: push - pull - isink."""
     i3 = mn3_current(s, v)
-    y = boost_gate(i3 / s["i3b"], vin, s["uy"])
-    return push_from(s, i3) - pull_current(s, i3) - boost_current(s, y) - s["isink"]
+    return push_from(s, i3) - pull_current(s, i3) - s["isink"]
 
 
-def fit_push_pull(vn1, i_pg, i_full, vb):
-    """A start for push - pull - isink above the boost's threshold vb, from the shape of the curve.
+def push_limit_top(s, vn1, i_pg, vk, isink):
+    """ip2, the push's limit, alone on the points more than 0.35 V above the pull's cut-off vk, MN3's
+    current as s has it (in log terms; 1 A, no limit, where the sweep holds fewer than five such points)."""
+    top = vn1 > vk + 0.35
+    push_top = i_pg[top] + isink
+    if top.sum() < 5 or np.any(push_top <= 0):
+        return 1.0
+    i3_top = mn3_current(s, vn1[top])
+
+    def residual(p):
+        return np.log(push_from(dict(s, ip2=math.exp(min(p[0], 700.0))), i3_top)) - np.log(push_top)
+
+    (log_ip2,), _ = levenberg_marquardt(residual, [math.log(3 * push_top.max())])
+    return math.exp(log_ip2)
+
+
+def fit_push_pull(vn1, i_pg, i_full, v_on):
+    """push - pull - isink above v_on, where MN3 starts to conduct, from the shape of the curve.
     Below the pull's cut-off (the kink where the slope drops most) i + i_full = k i3 with
     k = 1 + ipl / i3off, the ratio of the slopes either side of the kink; above it i + isink = push.
     With i_full = ipl + isink (the pull at its most, no push) and i3off = i(kink) + isink, these give
     isink, ipl and i3off, and MN3's current on both sides, to which its EKV form is fitted in log terms."""
     slope = np.gradient(i_pg, vn1)
     bend = np.gradient(slope, vn1)
-    inner = np.flatnonzero((vn1 > vb + 0.03) & (vn1 < vn1.max() - 0.1))
+    inner = np.flatnonzero((vn1 > v_on + 0.03) & (vn1 < vn1.max() - 0.1))
     if inner.size < 10:
-        raise BenchError("second stage: fewer than ten points between the boost's threshold and the top")
+        raise BenchError("second stage: fewer than ten points between MN3's onset and the top")
     kink = inner[np.argmin(bend[inner])]
     vk = vn1[kink]
     s_below = np.interp(vk - 0.006, vn1, slope)
@@ -352,7 +349,7 @@ def fit_push_pull(vn1, i_pg, i_full, vb):
     ipl = i_full - isink
     if not (i3off > 0 and ipl > 0):
         raise BenchError(f"second stage: pull's cut-off at {i3off:.3g} A and most {ipl:.3g} A")
-    below = (vn1 > vb + 0.01) & (vn1 < vk - 0.006)
+    below = (vn1 > v_on) & (vn1 < vk - 0.006)
     # first MN3's EKV form to 0.35 V above the kink, then with the push's limit (MN3 in triode) to the top
     above = (vn1 > vk + 0.006) & (vn1 < vk + 0.35)
     i3_below = (i_pg[below] + i_full) / k
@@ -373,81 +370,77 @@ def fit_push_pull(vn1, i_pg, i_full, vb):
     for vt0 in (vk - 0.1, vk, vk + 0.1):
         for th0 in (0.3, 1.0, 3.0):
             q0 = {"is2": 1.0, "vt2": vt0, "vs2": 0.07, "th2": th0, "ip2": 3 * top}
-            q0["is2"] = np.interp(vk, vn1, i_pg) / float(mn3_current(q0, vk))
+            q0["is2"] = i3off / float(mn3_current(q0, vk))
             p0 = [math.log(q0["is2"]), vt0, math.log(0.07), math.log(th0), math.log(3 * top)]
             p, cost = levenberg_marquardt(residual, p0, iterations=400)
             if best is None or cost < best[1]:
                 best = (p, cost)
     fit = unpack(best[0])
     cost = best[1]
-    # the push's limit alone, on the points above
-    top = vn1 > vk + 0.35
-    push_top = i_pg[top] + isink
-    if top.sum() >= 5 and np.all(push_top > 0):
-        i3_top = mn3_current(fit, vn1[top])
-
-        def top_residual(p):
-            return np.log(push_from(dict(fit, ip2=math.exp(min(p[0], 700.0))), i3_top)) - np.log(push_top)
-
-        (log_ip2,), _ = levenberg_marquardt(top_residual, [math.log(3 * push_top.max())])
-        fit["ip2"] = math.exp(log_ip2)
-    else:
-        fit["ip2"] = 1.0  # no limit within the sweep
+    fit["ip2"] = push_limit_top(fit, vn1, i_pg, vk, isink)
     fit.update({"ipl": ipl, "i3off": i3off, "isink": isink, "wpl": PULL_WIDTH, "vk": vk, "k": k,
                 "rms_log": math.sqrt(cost / (below.sum() + above.sum()))})
     return fit
 
 
-def fit_second_stage(vn1, i_pg, vin, n1_op, v_off, i_off):
-    """The class-AB second stage's current into PG against N1 (PG held), push - pull - boost - isink.
-    v_off, i_off: N1 stepped far below the boost's threshold and the current just after, before Y has
-    risen: the pull at its most and no push (i_full, from the lowest N1). The boost's threshold vb is
-    where the current falls fastest, up to 50 mV above the operating point; above it push and pull come from the
-    curve's shape (fit_push_pull), below it MB's current with Y at rest (boost_gate) is fitted, weighted
-    to 2 uA + 5 %, i3b starting at MN3's current at vb."""
+def fit_second_stage(vn1, i_pg, n1_op):
+    """The class-AB second stage's current into PG against N1 (PG held), push - pull - isink, over all of N1.
+    At the bottom of the sweep MN3 is off: the pull at its most and no push (i_full, the median over the
+    sweep's lowest 0.1 V of N1); v_on, where MN3 starts to conduct, is the lowest N1 above which the
+    current has risen by more than 2 % of i_full; push and pull start from the curve's shape above it
+    (fit_push_pull) and are then fitted together on the current. It fails where PG does not balance at N1's operating point (within 10 % of the curve's
+    range) and where the fit misses the curve by more than 5 % of its range rms."""
     vn1 = np.asarray(vn1, dtype=float)
     i_pg = np.asarray(i_pg, dtype=float)
-    v_off = np.asarray(v_off, dtype=float)
-    i_off = np.asarray(i_off, dtype=float)
-    if v_off.size < 1 or v_off.size != i_off.size:
-        raise BenchError("second stage: no current with the boost still off")
-    i_full = -i_off[np.argmin(v_off)]
-    below = np.flatnonzero(vn1 < n1_op + 0.05)
+    if vn1.ndim != 1 or vn1.shape != i_pg.shape or vn1.size < 2 or np.any(np.diff(vn1) <= 0):
+        raise BenchError("second stage: N1 and the current into PG are not a rising sweep of one length")
     if (vn1 < n1_op - 0.03).sum() < 10 or (vn1 > n1_op + 0.1).sum() < 10:
         raise BenchError("second stage: fewer than ten points either side of N1's operating point")
-    # the boost turns on within a few mV: the steepest part of the curve, which may lie close below the
-    # operating point
-    slope = np.gradient(i_pg, vn1)
-    vb = vn1[below[np.argmax(slope[below])]]
-    s = fit_push_pull(vn1, i_pg, i_full, vb)
-    lower = vn1 <= vb + 0.01
-    if lower.sum() < 5:
-        raise BenchError("second stage: fewer than five points below the boost's threshold")
-    v_low, i_low = vn1[lower], i_pg[lower]
-    i3 = mn3_current(s, v_low)
-    rest = push_from(s, i3) - pull_current(s, i3) - s["isink"]
-    boost = rest - i_low
-    weight = 1.0 / (2e-6 + 0.05 * np.abs(i_low))
+    # the block is held at the regulator's own operating point, where PG balances
+    at_op = float(np.interp(n1_op, vn1, i_pg))
+    if abs(at_op) > 0.1 * np.ptp(i_pg):
+        raise BenchError(f"second stage: {at_op:.3g} A into PG at N1's operating point, over 10 % of the "
+                         "curve's range: not the regulator's operating point")
+    bottom = vn1 <= vn1[0] + 0.1
+    if bottom.sum() < 5:
+        raise BenchError("second stage: fewer than five points in the sweep's lowest 0.1 V of N1")
+    i_full = -float(np.median(i_pg[bottom]))
+    if not i_full > 0:
+        raise BenchError(f"second stage: {-i_full:.3g} A into PG with MN3 off: no pull")
+    if np.ptp(i_pg[bottom]) > 0.02 * i_full:
+        raise BenchError("second stage: the current into PG is not flat over the sweep's lowest 0.1 V of N1 "
+                         "(MN3 not off there)")
+    off = np.flatnonzero((i_pg + i_full <= 0.02 * i_full) & (vn1 < n1_op))
+    if off.size == 0 or off[-1] + 1 >= vn1.size or vn1[off[-1] + 1] >= n1_op:
+        raise BenchError("second stage: the current into PG does not rise from the pull's most below "
+                         "N1's operating point")
+    v_on = float(vn1[off[-1] + 1])
+    start = fit_push_pull(vn1, i_pg, i_full, v_on)
+    # then all of it at once on the current itself, from 50 mV below MN3's onset to 0.35 V above the pull's
+    # cut-off (the push's limit above that stays the top's), weighted to 1 % of the pull's most and 2 % of
+    # each point: the slopes either side of the kink, taken 6 mV from it, hold MN3's own rise there and so
+    # split the pull's most between ipl and isink a few % off
+    keep = (vn1 >= v_on - 0.05) & (vn1 <= start["vk"] + 0.35)
+    v, i = vn1[keep], i_pg[keep]
+    weight = 1.0 / (0.01 * i_full + 0.02 * np.abs(i))
+    names = ("is2", "vs2", "th2", "ipl", "i3off", "isink")
 
     def unpack(p):
-        return dict(s, i3b=math.exp(min(p[0], 700.0)), isb=math.exp(min(p[1], 700.0)), vtb=p[2],
-                    vsb=math.exp(min(p[3], 700.0)), uy=math.exp(min(p[4], 700.0)))
+        q = dict(start, vt2=p[0], wpl=PULL_WIDTH)
+        q.update({name: math.exp(min(x, 700.0)) for name, x in zip(names, p[1:])})
+        return q
 
     def residual(p):
-        q = unpack(p)
-        return (rest - boost_current(q, boost_gate(i3 / q["i3b"], vin, q["uy"])) - i_low) * weight
+        return (stage_current(unpack(p), v) - i) * weight
 
-    best = None
-    for vtb0 in (0.3 * vin, 0.5 * vin):
-        for uy0 in (0.03, 0.1):
-            isb0 = max(boost.max(), 1e-7) / float(ekv((vin - vtb0) / 0.1))
-            p0 = [math.log(float(mn3_current(s, vb))), math.log(isb0), vtb0, math.log(0.1), math.log(uy0)]
-            p, cost = levenberg_marquardt(residual, p0, iterations=400)
-            if best is None or cost < best[1]:
-                best = (p, cost)
-    fit = unpack(best[0])
-    fit["vb"] = vb
-    fit["rms"] = math.sqrt(np.mean((stage_current(fit, vn1, vin) - i_pg) ** 2))
+    p0 = [start["vt2"]] + [math.log(max(start[name], 1e-3 if name == "th2" else 1e-12)) for name in names]
+    p, _ = levenberg_marquardt(residual, p0, iterations=400)
+    fit = unpack(p)
+    fit["ip2"] = push_limit_top(fit, vn1, i_pg, start["vk"], fit["isink"])
+    fit["v_on"] = v_on
+    fit["rms"] = math.sqrt(np.mean((stage_current(fit, vn1) - i_pg) ** 2))
+    if not fit["rms"] < 0.05 * np.ptp(i_pg):
+        raise BenchError(f"second stage: the fit misses the curve by {fit['rms']:.3g} A rms, over 5 % of its range")
     return fit
 
 
@@ -472,14 +465,15 @@ def fit_sink_headroom(vpg, i_pg, vin):
 
 
 def sink_headroom(v, vkn, lamn):
-    """(1 - exp(-v / vkn)) (1 + lamn v): the pull's and the boost's current against PG, unnormalised."""
+    """(1 - exp(-v / vkn)) (1 + lamn v): the pull's current against PG, unnormalised."""
     return (1 - np.exp(-np.asarray(v) / vkn)) * (1 + lamn * np.asarray(v))
 
 
 def fit_damping(freq, admittance):
     """Y(PG) = g + j w cpg + A j w / (1 + j w tau): the damping stage's network seen at PG, VIN held.
-    With M4 (gm4) from VIN into PG, Cm2 from PG to G4 and G4 held to VIN by gk, A = Cm2 (1 + gm4 / gk)
-    and tau = Cm2 / gk. tau by search, the rest by linear least squares on the complex data."""
+    With M4 (gm4) from VIN into PG, Cm2 from PG to G4, G4 held to VIN by gk and by its own capacitance
+    cg4, A = Cm2 (1 + gm4 / gk) and tau = (Cm2 + cg4) / gk; cpg holds Cm2 and cg4 in series. tau by
+    search, the rest by linear least squares on the complex data."""
     w = 2 * np.pi * np.asarray(freq)
     y = np.asarray(admittance)
     best = None
@@ -497,13 +491,19 @@ def fit_damping(freq, admittance):
     return {"tau": tau, "amp": amp, "g": g, "cpg": cpg, "rms": math.sqrt(err / (2 * w.size))}
 
 
-def damping_network(amp, tau, cm2):
-    """gk, gm4 and the diode's ratio nk = gm4 / gk from the fit of PG's admittance and Cm2."""
-    if not cm2 > 0 or not tau > 0 or not amp > cm2:
-        raise BenchError(f"damping stage: A = {amp} F, tau = {tau} s and Cm2 = {cm2} F give no gm4")
-    gk = cm2 / tau
-    gm4 = (amp - cm2) / tau
-    return {"gk": gk, "gm4": gm4, "nk": gm4 / gk, "f4": gk / (2 * np.pi * cm2)}
+def damping_network(amp, tau, cm2, gm4):
+    """gk, the diode's ratio nk = gm4 / gk and G4's capacitance to VIN cg4 from the fit of PG's admittance
+    (A = Cm2 (1 + gm4 / gk), tau = (Cm2 + cg4) / gk), Cm2 and M4's own gm4 (G4's sweep); with f4, the
+    corner 1 / (2 pi tau), and gm4 as PG sees it above f4, gm4 Cm2 / (Cm2 + cg4)."""
+    if not cm2 > 0 or not tau > 0 or not amp > cm2 or not gm4 > 0:
+        raise BenchError(f"damping stage: A = {amp} F, tau = {tau} s, Cm2 = {cm2} F and gm4 = {gm4} S "
+                         "give no gate network")
+    gk = gm4 * cm2 / (amp - cm2)
+    cg4 = tau * gk - cm2
+    if not cg4 >= 0:
+        raise BenchError(f"damping stage: G4's capacitance to VIN {cg4:.3g} F: M4's gm4 {gm4:.3g} S is below "
+                         f"PG's admittance's {(amp - cm2) / tau:.3g} S")
+    return {"gk": gk, "nk": gm4 / gk, "cg4": cg4, "f4": 1 / (2 * np.pi * tau), "gm4_pg": gm4 * cm2 / (cm2 + cg4)}
 
 
 def fit_rail(freq, transadmittance, tau, f_max=30e6):
@@ -540,20 +540,23 @@ def fit_rail(freq, transadmittance, tau, f_max=30e6):
             "rms": math.sqrt(err / (2 * w.size))}
 
 
-def fit_damping_push(dpg, di, gm4, vs0=0.08):
-    """M4's current against its gate's move, from PG stepped by -dpg (G4 following through Cm2):
-    di = is4 (F((dpg - dvt) / vs4)^2 - F(-dvt / vs4)^2), its slope at 0 held at gm4 (PG's admittance),
-    so that i4dc = is4 F(-dvt / vs4)^2 and the shape come from the steps."""
+def fit_damping_push(dpg, di, vs0=0.08):
+    """M4's current against its gate's fall dpg below its rest (G4 held by a source, PG held):
+    di = is4 (F(x0 + dpg / vs4)^2 - F(x0)^2), so that i4dc = is4 F(x0)^2 and gm4 = is4 F'(x0) / vs4,
+    its slope at rest. Weighted to 2 uA and each point's own."""
     dpg = np.asarray(dpg, dtype=float)
     di = np.asarray(di, dtype=float)
-    if dpg.size < 4:
-        raise BenchError("damping stage: fewer than four steps of PG")
+    if dpg.size < 4 or dpg.shape != di.shape:
+        raise BenchError("damping stage: fewer than four points of M4's current, or not one per gate voltage")
     scale = np.abs(di) + 2e-6
+    # a start for is4 at each x0 from the sweep's slope within 20 mV of rest
+    near = np.abs(dpg) <= 0.02
+    if near.sum() < 2:
+        raise BenchError("damping stage: fewer than two points of M4's current within 20 mV of G4's rest")
+    slope = abs(np.polyfit(dpg[near], di[near], 1)[0])
 
     def shape(p):
-        x0, vs4 = p[0], math.exp(p[1])
-        is4 = gm4 * vs4 / ekv_slope(x0)
-        return is4, x0, vs4
+        return math.exp(min(p[0], 700.0)), p[1], math.exp(min(p[2], 700.0))
 
     def residual(p):
         is4, x0, vs4 = shape(p)
@@ -561,67 +564,170 @@ def fit_damping_push(dpg, di, gm4, vs0=0.08):
 
     best = None
     for x_start in (-2.0, 0.0, 2.0):
-        p, cost = levenberg_marquardt(residual, [x_start, math.log(vs0)])
+        p0 = [math.log(slope * vs0 / float(ekv_slope(x_start))), x_start, math.log(vs0)]
+        p, cost = levenberg_marquardt(residual, p0)
         if best is None or cost < best[1]:
             best = (p, cost)
     is4, x0, vs4 = shape(best[0])
     return {"is4": is4, "x0": x0, "vs4": vs4, "i4dc": is4 * float(ekv(x0)),
-            "rms_rel": math.sqrt(best[1] / dpg.size)}
+            "gm4": is4 * float(ekv_slope(x0)) / vs4, "rms_rel": math.sqrt(best[1] / dpg.size)}
 
 
-def boost_response(s, t, vn1, vin, slew):
-    """MB's current against time for N1(t) (each waveform a row, on the time grid t, evenly spaced):
-    Y charged by MP7B and discharged by MN3C, dY/dt = slew ((1 - exp(-V(VIN, Y) / uy)) - (i3 / i3b)
-    (1 - exp(-V(Y) / uy))), slew = iy / cy, from Y at rest at N1's first value; backward Euler, Newton."""
-    t = np.asarray(t, dtype=float)
-    dt = t[1] - t[0]
-    uy = s["uy"]
-    ratio = mn3_current(s, np.atleast_2d(vn1)) / s["i3b"]
-    y = boost_gate(ratio[:, 0], vin, uy)
-    out = np.empty_like(ratio)
-    out[:, 0] = y
-    h = dt * slew
-    for k in range(1, t.size):
-        r = ratio[:, k]
-        z = y.copy()
-        for _ in range(3):
-            a = np.exp(-np.clip(vin - z, -0.5, None) / uy)
-            b = np.exp(-np.clip(z, -0.5, None) / uy)
-            z = z - (z - y - h * ((1 - a) - r * (1 - b))) / (1 + h * (a + r * b) / uy)
-        y = z
-        out[:, k] = y
-    return boost_current(s, out)
+def damping_rest(vg4, into_g4):
+    """G4's rest on a rising sweep of the source that holds it: the one point where the current that the
+    circuit puts into G4 falls through zero (below it the diode and the push limit feed G4, above it the
+    sink and the return limit pull it), by linear interpolation."""
+    v = np.asarray(vg4, dtype=float)
+    i = np.asarray(into_g4, dtype=float)
+    if v.ndim != 1 or v.shape != i.shape or v.size < 2 or np.any(np.diff(v) <= 0):
+        raise BenchError("G4's sweep: gate voltage and current are not a rising sweep of one length")
+    sign = np.sign(i)
+    changes = np.flatnonzero(sign[:-1] != sign[1:])
+    if changes.size != 1 or not i[changes[0]] > 0:
+        raise BenchError(f"G4's sweep: the current into G4 changes sign {changes.size} times, "
+                         "expected one fall through zero")
+    k = changes[0]
+    return float(v[k] + (v[k + 1] - v[k]) * i[k] / (i[k] - i[k + 1]))
 
 
-def fit_boost(s, t, vn1, i_pg, vin):
-    """MB's curve (isb, vtb, vsb) and Y's slew rate iy / cy, together, on the current into PG after N1's
-    steps down past the boost's threshold: i = push - pull - isink - MB(Y(t)) (t evenly spaced, a row a
-    step). The slew starts from the time the steps take to reach half their boost."""
-    t = np.asarray(t, dtype=float)
-    vn1 = np.atleast_2d(vn1)
-    i_pg = np.atleast_2d(i_pg)
-    i3 = mn3_current(s, vn1)
-    base = push_from(s, i3) - pull_current(s, i3) - s["isink"]
-    boost = base - i_pg
-    scale = 2e-6 + 0.05 * np.abs(boost).max()
-    half = [t[np.argmax(row >= 0.5 * row[-1])] - t[0] for row in boost if row[-1] > 0]
-    if not half or min(half) <= 0:
-        raise BenchError("slew boost: no step of N1 turns it on")
-    slew0 = 0.5 * vin / float(np.median(half))
+def limit_current(p, i4, side):
+    """A limit's current against M4's current i4, as model/zamreg.va writes it: the push limit's into G4,
+    g w ln(1 + exp((i4 - i0) / w)), the return limit's out of G4, g w ln(1 + exp((i0 - i4) / w)); p holds
+    g, i0 and w."""
+    x = (np.asarray(i4, dtype=float) - p["i0"]) / p["w"]
+    return p["g"] * p["w"] * softplus(x if side == "push" else -x)
+
+
+def fit_limit(i4, current, i4dc, side):
+    """One limit from G4's sweep: current, what it puts into G4 (the diode's and its sink's share taken
+    off), against M4's current i4. The push limit on the points above M4's rest i4dc where its current is
+    below a quarter of its largest (its mirrors compress beyond), the return limit on the points below,
+    its current out of G4 counted positive. Weighted to 2 % of each point and 1 % of the largest; the fit
+    fails where the limit does not act within the sweep, where its onset does not lie on its side of the
+    rest, or where the onset is as wide as the band between rest and onset."""
+    if side not in ("push", "return"):
+        raise BenchError(f"limit: no side {side!r}")
+    i4 = np.asarray(i4, dtype=float)
+    y = np.asarray(current, dtype=float) * (1.0 if side == "push" else -1.0)
+    if i4.ndim != 1 or i4.shape != y.shape or not np.all(np.isfinite(i4)) or not np.all(np.isfinite(y)):
+        raise BenchError(f"{side} limit: M4's current and the limit's are not two finite columns of one length")
+    keep = i4 > i4dc if side == "push" else i4 < i4dc
+    if keep.sum() < 10 or not y[keep].max() > 0:
+        raise BenchError(f"{side} limit: no current {'into' if side == 'push' else 'out of'} G4 "
+                         "on its side of M4's rest")
+    top = y[keep].max()
+    if side == "push":
+        keep &= y <= 0.25 * top
+    x, y = i4[keep], y[keep]
+    acting = y > 0.05 * top
+    if acting.sum() < 10:
+        raise BenchError(f"{side} limit: fewer than ten points where it acts")
+    # a start from the line through the points where it acts: its slope and where it crosses zero
+    slope, offset = np.polyfit(x[acting], y[acting], 1)
+    if side == "return":
+        slope = -slope
+    if not slope > 0:
+        raise BenchError(f"{side} limit: its current does not grow away from M4's rest")
+    i0 = -offset / slope if side == "push" else offset / slope
+    weight = 1.0 / (0.02 * np.abs(y) + 0.01 * top)
 
     def unpack(p):
-        return dict(s, isb=math.exp(min(p[0], 700.0)), vtb=p[1], vsb=math.exp(min(p[2], 700.0))), \
-            math.exp(min(p[3], 700.0))
+        return {"g": math.exp(min(p[0], 700.0)), "i0": p[1] * i4dc, "w": i4dc * math.exp(min(p[2], 700.0))}
 
     def residual(p):
-        q, slew = unpack(p)
-        return (base - boost_response(q, t, vn1, vin, slew) - i_pg).ravel() / scale
+        return (limit_current(unpack(p), x, side) - y) * weight
 
-    p0 = [math.log(s["isb"]), s["vtb"], math.log(s["vsb"]), math.log(slew0)]
+    p, cost = levenberg_marquardt(residual, [math.log(slope), i0 / i4dc, math.log(0.02)], iterations=400)
+    fit = unpack(p)
+    band = abs(fit["i0"] - i4dc)
+    if not (fit["i0"] > i4dc if side == "push" else 0 < fit["i0"] < i4dc) or not fit["w"] < 0.5 * band:
+        raise BenchError(f"{side} limit: onset {fit['i0']:.3g} A, width {fit['w']:.3g} A, against M4's "
+                         f"rest at {i4dc:.3g} A: undecided")
+    fit["rms_rel"] = math.sqrt(cost / x.size)
+    return fit
+
+
+def saturating(v, u):
+    """1 - exp(-v / u), continued on its tangent below v = -20 u, as model/zamreg.va writes it."""
+    v = np.asarray(v, dtype=float)
+    return np.where(v > -20 * u, 1 - np.exp(-np.maximum(v, -20 * u) / u),
+                    1 - math.exp(20.0) * (1 - (v + 20 * u) / u))
+
+
+def conducting(v, u):
+    """A limit's mirror conducting as its sense node nears the top of its swing: exp((v - 1) / u) below 1,
+    continued on its tangent above, as model/zamreg.va writes it; with its slope."""
+    v = np.asarray(v, dtype=float)
+    e = np.exp(np.minimum(v - 1, 0) / u)
+    return np.where(v < 1, e, 1 + (v - 1) / u), np.where(v < 1, e / u, 1 / u)
+
+
+def limit_response(p, t, i4, side):
+    """A limit's current against time for M4's current i4(t) (each step a row, on the grid t, evenly
+    spaced, from rest), as model/zamreg.va writes it: the sense node (S for the push limit, U for the
+    return limit) from 0 to 1, q dV/dt = x+ (1 - c(V)) - (x+ - x) (1 - exp(-V / u)), x the excess over
+    the onset (i4 - i0, or i0 - i4), x+ = w ln(1 + exp(x / w)), c = conducting(V, u); the current
+    g x+ c(V), through P's lag tau for the push limit (tau = 0: none). Backward Euler, Newton."""
+    t = np.asarray(t, dtype=float)
+    i4 = np.atleast_2d(np.asarray(i4, dtype=float))
+    dt = t[1] - t[0]
+    excess = i4 - p["i0"] if side == "push" else p["i0"] - i4
+    pos = p["w"] * softplus(excess / p["w"])
+    neg = pos - excess
+    u, tau = p["u"], p.get("tau", 0.0)
+    node = np.zeros(i4.shape[0])
+    lag = conducting(node, u)[0]
+    out = np.empty_like(i4)
+    for k in range(t.size):
+        z = node.copy()
+        for _ in range(6):
+            c, dc = conducting(z, u)
+            sat = saturating(z, u)
+            f = p["q"] * (z - node) / dt - pos[:, k] * (1 - c) + neg[:, k] * sat
+            df = p["q"] / dt + pos[:, k] * dc + neg[:, k] * np.exp(-np.maximum(z, -20 * u) / u) / u
+            z = z - f / df
+        node = z
+        c = conducting(node, u)[0]
+        lag = c if tau <= 0 else (lag + dt / tau * c) / (1 + dt / tau)
+        out[:, k] = p["g"] * pos[:, k] * lag
+    return out
+
+
+def fit_limit_delay(t, i4, current, static, side, t_from):
+    """A limit's delay from steps of G4 (a row a step, t evenly spaced, from rest): its sense node's charge
+    q and width u, and for the push limit P's lag tau, fitted with the static limit (fit_limit) held, on
+    the current after t_from (the steps' edges left out), weighted to 2 % of each step's final current
+    and 2 % of the largest. It fails where no step turns the limit on."""
+    t = np.asarray(t, dtype=float)
+    i4 = np.atleast_2d(np.asarray(i4, dtype=float))
+    y = np.atleast_2d(np.asarray(current, dtype=float)) * (1.0 if side == "push" else -1.0)
+    if t.ndim != 1 or i4.shape != y.shape or i4.shape[1] != t.size or t.size < 10 or np.any(np.diff(t) <= 0):
+        raise BenchError(f"{side} limit's steps: time, M4's current and the limit's are not rows of one length")
+    final = y[:, -1]
+    if not final.max() > 0.05 * static["g"] * static["w"]:
+        raise BenchError(f"{side} limit's steps: no step turns the limit on")
+    keep = t > t_from
+    scale = 0.02 * np.abs(final)[:, None] + 0.02 * final.max()
+    lagged = side == "push"
+    # a start: the charge that brings the node up in the time the largest step takes to half its current
+    big = np.argmax(final)
+    after = t[keep]
+    half = max(after[np.argmax(y[big][keep] >= 0.5 * final[big])] - t_from, after[1] - after[0])
+    q0 = half * final[big] / static["g"]
+
+    def unpack(p):
+        q = dict(static, q=math.exp(min(p[0], 700.0)), u=math.exp(min(p[1], 700.0)))
+        q["tau"] = math.exp(min(p[2], 700.0)) if lagged else 0.0
+        return q
+
+    def residual(p):
+        return ((limit_response(unpack(p), t, i4, side) - y) / scale)[:, keep].ravel()
+
+    p0 = [math.log(q0), math.log(0.1)] + ([math.log(2e-9)] if lagged else [])
     p, cost = levenberg_marquardt(residual, p0, iterations=40)
-    q, slew = unpack(p)
-    return {"isb": q["isb"], "vtb": q["vtb"], "vsb": q["vsb"], "slew": slew,
-            "rms": math.sqrt(cost / i_pg.size) * scale}
+    fit = unpack(p)
+    fit["rms_rel"] = math.sqrt(cost / (keep.sum() * y.shape[0]))
+    return fit
 
 
 def pass_current(p, vsg, vsd):
@@ -743,25 +849,53 @@ def prepare(env):
         raise BenchError("openvaf failed on model/zamreg.va:\n" + result.stdout)
 
 
-# the block bench's steps (benches/model/core_block.spice): PG down by d (up for d < 0), N1 down by d
-PG_STEPS = ("0.05", "0.1", "0.2", "0.3", "0.4", "0.5", "-0.1", "-0.3")
-N1_STEPS = ("0.2", "0.25", "0.3", "0.4")
+# M4's curve is fitted on G4's sweep (benches/model/damping_block.spice) within this much of G4's rest either
+# side: from M4 off to about 8 times its quiescent current at tt, past both limits' onsets
+M4_SPAN = 0.3
+
+
+# the steps of G4 (benches/model/damping_block.spice): to where M4 carries these multiples of its quiescent
+# current, from its rest, in STEP_EDGE at STEP_AT
+PUSH_STEPS = ("1.45", "1.6", "1.8", "2.3")
+RETURN_STEPS = ("0.45", "0.25", "0.1")
 STEP_AT, STEP_EDGE = 100e-9, 5e-9
-# M4's source-gate voltage at rest, a reference only: G4's diode sets where i4 = i4dc
-VSG40 = 0.75
 
 
-def step_waveforms(work, name, steps, ncols, i_rest, what):
-    """The block bench's steps: each file's rows as columns, its current before the step checked against
-    the DC operating point (a transient that started elsewhere has no use)."""
-    waves = []
-    for d in steps:
-        data = read_columns(os.path.join(work, f"{name}_{d}"), ncols)
-        before = np.interp(0.9 * STEP_AT, data[:, 0], data[:, 1])
-        if abs(before - i_rest) > 1e-6 + 0.02 * abs(i_rest):
-            raise BenchError(f"{name}_{d}: {what} starts at {before:.4g} A against {i_rest:.4g} A at DC")
-        waves.append(data)
-    return waves
+def limit_steps(work, steps, levels, vg4, di, limits, i4dc, nk, dt=0.5e-9):
+    """The steps of G4 on an even grid from just before the step: M4's current, from G4's ramp and the
+    sweep's static curve, and the limits' current into G4 (VG4's, less the diode's and its sink's share).
+    A step whose current has not settled by its end to the sweep's at its level, within 5 % and 0.2 % of
+    M4's quiescent current, has no use."""
+    order = np.argsort(vg4)
+    vg4, di, limits = vg4[order], di[order], limits[order]
+    rows_i4, rows_y = [], []
+    t = None
+    for m in steps:
+        data = read_columns(os.path.join(work, f"g4_step_{m}"), 4)
+        if t is None:
+            t = np.arange(STEP_AT - 5e-9, data[-1, 0] - 1e-12, dt)
+        if data[0, 0] > t[0] or data[-1, 0] < t[-1]:
+            raise BenchError(f"g4_step_{m}: does not cover {t[0] * 1e9:.1f} to {t[-1] * 1e9:.1f} ns")
+        level = levels[f"g4_step_{m}"]
+        gate = levels["g4_rest"] + (level - levels["g4_rest"]) * np.clip((t - STEP_AT) / STEP_EDGE, 0, 1)
+        i4 = i4dc + np.interp(gate, vg4, di)
+        y = np.interp(t, data[:, 0], data[:, 1]) - (i4 - i4dc) / nk
+        settled = float(np.interp(level, vg4, limits))
+        if abs(y[-1] - settled) > 0.05 * abs(settled) + 0.002 * i4dc:
+            raise BenchError(f"g4_step_{m}: {y[-1]:.4g} A into G4 at its end, {settled:.4g} A on the sweep")
+        rows_i4.append(i4)
+        rows_y.append(y)
+    return t, np.array(rows_i4), np.array(rows_y)
+
+
+def damping_gate_source(work, netlist):
+    """damping_gate.spice, the source that holds G4 in benches/model/damping_block.spice (whose core is XCORE):
+    from Cm2's other plate, as damping_capacitor names it."""
+    gate = damping_capacitor(netlist)["gate"]
+    with open(os.path.join(work, "damping_gate.spice"), "w") as handle:
+        handle.write(f"* G4, Cm2's other plate in {os.path.basename(netlist)}, held (tools/zamreg_model.py)\n"
+                     f"VG4 {gate} 0 dc 0 pulse(0 0 {STEP_AT:g} {STEP_EDGE:g} {STEP_EDGE:g} 1u 10u)\n")
+    return gate
 
 
 def characterise(env):
@@ -778,7 +912,9 @@ def characterise(env):
         for name in ("n1_op", "pg_op", "fb_op", "vout_op"):
             handle.write(f".param {name}={op[name]:.6g}\n")
 
+    damping_gate_source(work, env["SIGNOFF_NETLIST"])
     run_deck(work, "core_block.spice", "core_block.log")
+    run_deck(work, "damping_block.spice", "damping_block.log")
     run_deck(work, "pass_block.spice", "pass_block.log")
 
     # amplifier: the circuit's current into N1 is what the source at N1 takes, i(VN1)
@@ -794,16 +930,8 @@ def characterise(env):
     # the amplifier's balance with N1 held at its operating point, as FB; vos against VREF = 0.4 V
     vos = amplifier_balance(amp) - 0.4
 
-    # second stage: current into PG from the core is i(VPG), over all of N1 with PG held; the steps of N1
-    # give the current just after N1 got below the boost's threshold (boost still off), and the boost's delay
-    i_rest = np.interp(op["n1_op"], n1[:, 0], n1[:, 3])
-    waves = step_waveforms(work, "n1_step", N1_STEPS, 4, i_rest, "the current into PG")
-    grid = np.arange(STEP_AT - 5e-9, STEP_AT + 400e-9, 1e-9)
-    n1_t = np.array([np.interp(grid, w[:, 0], w[:, 3]) for w in waves])
-    i_t = np.array([np.interp(grid, w[:, 0], w[:, 1]) for w in waves])
-    k_off = np.argmin(np.abs(grid - (STEP_AT + STEP_EDGE + 10e-9)))
-    stage = fit_second_stage(swing[:, 0], swing[:, 3], vdd, op["n1_op"], n1_t[:, k_off], i_t[:, k_off])
-    boost = fit_boost(stage, grid, n1_t, i_t, vdd)
+    # second stage: current into PG from the core is i(VPG), over all of N1 with PG held
+    stage = fit_second_stage(swing[:, 0], swing[:, 3], op["n1_op"])
     # PG: its conductance at the operating point, less the sinks' own slope there (the model's triode term)
     pg = read_columns(os.path.join(work, "pg_dc.txt"), 2)
     gpg_all = -np.polyfit(pg[:, 0], pg[:, 1], 1)[0]
@@ -837,19 +965,35 @@ def characterise(env):
     band = pgac[:, 0] <= 20e6
     damping = fit_damping(pgac[band, 0], -(pgac[band, 1] + 1j * pgac[band, 2]))
     cm2 = cm2_from_netlist(env["SIGNOFF_NETLIST"])
-    network = damping_network(damping["amp"], damping["tau"], cm2)
     vinac = read_columns(os.path.join(work, "vin_ac.txt"), 3)
     rail = fit_rail(vinac[:, 0], vinac[:, 1] + 1j * vinac[:, 2], damping["tau"])
-    # M4's large signal: PG stepped by -d, G4 following; its current 5 ns after the edge less PG's DC
-    # current at the new level (the sweep at N1's operating point)
-    wide = read_columns(os.path.join(work, "pg_wide.txt"), 2)
-    i_rest = np.interp(op["pg_op"], wide[:, 0], wide[:, 1])
-    waves = step_waveforms(work, "pg_step", PG_STEPS, 2, i_rest, "the current into PG")
-    t_sample = STEP_AT + STEP_EDGE + 5e-9
-    dpg = np.array([float(d) for d in PG_STEPS])
-    di = np.array([np.interp(t_sample, w[:, 0], w[:, 1]) for w in waves]) \
-        - np.interp(op["pg_op"] - dpg, wide[:, 0], wide[:, 1])
-    m4 = fit_damping_push(dpg, di, network["gm4"])
+    # M4's large signal and the two limits: G4 held and swept, PG and N1 held, so PG's current moves with
+    # M4's alone; i(VG4) is what the circuit puts into G4. G4's rest is where that is zero, M4's current
+    # there its quiescent one; the limits' currents are G4's less the diode's and its sink's share
+    gate = read_columns(os.path.join(work, "g4_dc.txt"), 4)
+    vg4, into_g4, i_pg = gate[:, 0], gate[:, 1], gate[:, 3]
+    g4_rest = damping_rest(vg4, into_g4)
+    di = i_pg - np.interp(g4_rest, vg4, i_pg)
+    span = np.abs(vg4 - g4_rest) <= M4_SPAN
+    m4 = fit_damping_push(g4_rest - vg4[span], di[span])
+    # G4's network from PG's admittance and M4's own gm4: the diode's conductance, and G4's capacitance to
+    # VIN (M4's gate), which with Cm2 sets how much of PG's move G4 follows above f4
+    network = damping_network(damping["amp"], damping["tau"], cm2, m4["gm4"])
+    series = cm2 * network["cg4"] / (cm2 + network["cg4"])
+    i4 = m4["i4dc"] + di
+    limits = into_g4 - (i4 - m4["i4dc"]) / network["nk"]
+    push_limit = fit_limit(i4, limits, m4["i4dc"], "push")
+    return_limit = fit_limit(i4, limits, m4["i4dc"], "return")
+    # the limits' delays: G4 stepped from its rest to where M4 carries m times its quiescent current
+    log = os.path.join(work, "damping_block.log")
+    levels = read_printed(log, ["g4_rest"] + [f"g4_step_{m}" for m in PUSH_STEPS + RETURN_STEPS])
+    if abs(levels["g4_rest"] - g4_rest) > 1e-3:
+        raise BenchError(f"G4's rest: {levels['g4_rest']:.4f} V in the deck, {g4_rest:.4f} V from its sweep")
+    delays = {}
+    for side, steps in (("push", PUSH_STEPS), ("return", RETURN_STEPS)):
+        static = push_limit if side == "push" else return_limit
+        t, i4_t, y = limit_steps(work, steps, levels, vg4, di, limits, m4["i4dc"], network["nk"])
+        delays[side] = fit_limit_delay(t, i4_t, y, static, side, STEP_AT + STEP_EDGE + 2e-9)
 
     # pass device: drain current from the rail is -i(VVIN)
     vsg, vsd, i_d = [], [], []
@@ -891,26 +1035,34 @@ def characterise(env):
         "c1": max(c_n1 - cm1, 1e-15), "n10": op["n1_op"], "n1min": n1min, "n1max": n1max,
         "is2": stage["is2"], "vt2": stage["vt2"], "vs2": stage["vs2"], "th2": stage["th2"], "ip2": stage["ip2"],
         "tau2": tau2, "ipl": stage["ipl"], "i3off": stage["i3off"], "wpl": stage["wpl"],
-        "i3b": stage["i3b"], "iy": boost["slew"] * Y_CAPACITANCE, "cy": Y_CAPACITANCE, "uy": stage["uy"],
-        "isb": boost["isb"], "vtb": boost["vtb"], "vsb": boost["vsb"],
         "isink": stage["isink"], "vkn": sinks["vkn"], "lamn": sinks["lamn"],
         "gpg": max(gpg, 0.0), "pg0": op["pg_op"], "gvin": gvin, "vin0": vdd,
         "grail": rail["grail"], "taua": rail["taua"], "taub": rail["taub"],
         "cpg": max(damping["cpg"] - max(rail["cv"], 0.0), 0.0) + max(cgg - cgs - cgd, 0.0),
-        "cpv": min(max(rail["cv"], 0.0), max(damping["cpg"], 0.0)),
-        "is4": m4["is4"], "vt4": VSG40 - m4["x0"] * m4["vs4"], "vs4": m4["vs4"], "i4dc": m4["i4dc"],
-        "nk": network["nk"], "cm2": cm2,
+        "cpv": min(max(rail["cv"] - series, 0.0), max(damping["cpg"] - series, 0.0)),
+        "is4": m4["is4"], "vt4": vdd - g4_rest - m4["x0"] * m4["vs4"], "vs4": m4["vs4"], "i4dc": m4["i4dc"],
+        "nk": network["nk"], "cm2": cm2, "cg4": network["cg4"],
+        "i4hi": push_limit["i0"], "g4hi": push_limit["g"], "w4hi": push_limit["w"],
+        "qhi": delays["push"]["q"], "uhi": delays["push"]["u"], "tauhi": delays["push"]["tau"],
+        "i4lo": return_limit["i0"], "g4lo": return_limit["g"], "w4lo": return_limit["w"],
+        "qlo": delays["return"]["q"], "ulo": delays["return"]["u"],
         "ispass": passdev["ispass"], "vtp": passdev["vtp"], "vsp": passdev["vsp"], "np": passdev["np"],
         "lam": passdev["lam"], "cgs": cgs, "cgd": cgd, "cdb": cdb, "cout": max(coo - cgd - cdb, 0.0),
         "cm1": cm1, "rcm1": rcm1, "rtop": r_total * (1 - ratio), "rbot": r_total * ratio,
         "cfb": c_ea_in + c_div,
     }
     checks = {"amplifier_rms_a": amp["rms"], "amplifier_offset_current_a": amp["c"],
-              "second_stage_rms_a": stage["rms"], "boost_threshold_n1_v": stage["vb"],
-              "boost_step_rms_a": boost["rms"], "sinks_rms_rel": sinks["rms_rel"],
+              "second_stage_rms_a": stage["rms"], "second_stage_onset_n1_v": stage["v_on"],
+              "sinks_rms_rel": sinks["rms_rel"],
               "damping_rms": damping["rms"], "damping_f4_hz": network["f4"],
-              "damping_gm4_s": network["gm4"], "damping_gm4_from_rail_s": rail["gm4"], "rail_rms": rail["rms"],
-              "damping_push_rms_rel": m4["rms_rel"],
+              "damping_gm4_s": m4["gm4"], "damping_gm4_seen_at_pg_s": network["gm4_pg"],
+              "damping_gm4_from_rail_s": rail["gm4"], "damping_cg4_f": network["cg4"], "rail_rms": rail["rms"],
+              "damping_push_rms_rel": m4["rms_rel"], "damping_g4_rest_v": g4_rest,
+              "push_limit_onset_rel": push_limit["i0"] / m4["i4dc"], "push_limit_rms_rel": push_limit["rms_rel"],
+              "return_limit_onset_rel": return_limit["i0"] / m4["i4dc"],
+              "return_limit_rms_rel": return_limit["rms_rel"],
+              "push_limit_delay_rms_rel": delays["push"]["rms_rel"],
+              "return_limit_delay_rms_rel": delays["return"]["rms_rel"],
               "pass_rms_rel": passdev["rms_rel"], "transistor_undershoot_mv": op["undershoot_mv"],
               # 1 where ngspice's gmin and source stepping failed and a transient stood in for the
               # operating point; then N1's drift over the 4 us before the step shows how far it had settled
@@ -922,29 +1074,89 @@ def characterise(env):
     return params, checks
 
 
-# Y's capacitance, nominal (MB's gate and two drains): only iy / cy, Y's slew rate, is fitted
-Y_CAPACITANCE = 20e-15
+def netlist_subcircuits(lines):
+    """The subcircuits of a netlist's lines (continuations joined): name -> (ports, element lines), names
+    and nodes in upper case, as SPICE reads them."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    subcircuits, current = {}, None
+    for line in joined:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) >= 2:
+            current = fields[1].upper()
+            subcircuits[current] = ([f.upper() for f in fields[2:] if "=" not in f], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append(line)
+    return subcircuits
+
+
+def damping_capacitor(netlist, top="CORE", instance="xcore"):
+    """Cm2 in the netlist: the one cap_cmim on PG whose other plate is not VOUT (where Cp is), inside the
+    core. Its w and l, and its other plate, G4, by the name ngspice gives it in a deck that holds the core
+    as instance: the path of instances from the core down to the subcircuit that draws Cm2, then the plate
+    (a port on the way is followed up to the net it is tied to)."""
+    if not os.path.isfile(netlist):
+        raise BenchError(f"{netlist}: missing")
+    with open(netlist) as handle:
+        subcircuits = netlist_subcircuits(handle.read().splitlines())
+    if top not in subcircuits:
+        raise BenchError(f"{netlist}: no subcircuit {top.lower()}")
+
+    def found_in(name, seen=()):
+        """Each Cm2 under subcircuit name: the instances down to it (name, nets, the child's ports), its
+        other plate, its size."""
+        lines = subcircuits[name][1]
+        hits = []
+        for line in lines:
+            fields = line.split()
+            nodes = [f for f in fields if "=" not in f]
+            plates = [f.upper() for f in fields[1:3]]
+            if len(fields) >= 4 and "cap_cmim" in fields and "PG" in plates and "VOUT" not in plates:
+                size = dict(re.findall(r"(\w+)=([0-9.eE+-]+[a-z]*)", line))
+                gate = plates[1] if plates[0] == "PG" else plates[0]
+                hits.append(([], gate, (size.get("w"), size.get("l"))))
+            elif fields[0][0] in "xX" and len(nodes) >= 2 and nodes[-1].upper() in subcircuits \
+                    and nodes[-1].upper() not in seen:
+                child = nodes[-1].upper()
+                for path, gate, size in found_in(child, seen + (name,)):
+                    hits.append(([(fields[0].lower(), [n.upper() for n in nodes[1:-1]], subcircuits[child][0])]
+                                 + path, gate, size))
+        return hits
+
+    hits = found_in(top)
+    if len(hits) != 1 or None in hits[0][2]:
+        raise BenchError(f"{netlist}: expected one cap_cmim in {top.lower()} from PG to other than VOUT, "
+                         f"found {len(hits)}")
+    path, gate, (w, l) = hits[0]
+    # a plate that is a port of its subcircuit is the net that the instance above ties to that port
+    while path and gate in path[-1][2]:
+        _, nets, ports = path[-1]
+        if len(nets) != len(ports):
+            raise BenchError(f"{netlist}: {path[-1][0]} has {len(nets)} nets for {len(ports)} ports")
+        gate = nets[ports.index(gate)]
+        path = path[:-1]
+    if not path and gate in subcircuits[top][0]:
+        raise BenchError(f"{netlist}: Cm2's other plate {gate} is a port of {top.lower()}")
+    return {"w": w, "l": l, "gate": ".".join([instance] + [inst for inst, _, _ in path] + [gate.lower()])}
 
 
 def cm2_from_netlist(netlist):
-    """Cm2, the MIM capacitor from PG to the damping stage's gate: its size in the netlist (the one
-    cap_cmim on PG whose other plate is not VOUT, where Cp is), its value from a one-line simulation of
-    that capacitor alone."""
-    sizes = []
-    with open(netlist) as handle:
-        lines = handle.read().splitlines()
-    for line in lines:
-        fields = line.split()
-        plates = [field.upper() for field in fields[1:3]]
-        if len(fields) >= 4 and "cap_cmim" in fields and "PG" in plates and "VOUT" not in plates:
-            size = dict(re.findall(r"(\w+)=([0-9.eE+-]+[a-z]*)", line))
-            sizes.append((size.get("w"), size.get("l")))
-    if len(sizes) != 1 or None in sizes[0]:
-        raise BenchError(f"{netlist}: expected one cap_cmim from PG to other than VOUT, found {len(sizes)}")
+    """Cm2, the MIM capacitor from PG to the damping stage's gate: its size in the netlist
+    (damping_capacitor), its value from a one-line simulation of that capacitor alone."""
+    cap = damping_capacitor(netlist)
     work = os.path.dirname(netlist)
     header = os.environ["SIGNOFF_HEADER"]
     with open(os.path.join(work, "cm2.spice"), "w") as handle:
-        handle.write(f"* Cm2 alone\n.include {header}\nXC A 0 cap_cmim w={sizes[0][0]} l={sizes[0][1]}\n"
+        handle.write(f"* Cm2 alone\n.include {header}\nXC A 0 cap_cmim w={cap['w']} l={cap['l']}\n"
                      "VA A 0 dc 0 ac 1\n.control\nac lin 1 1meg 1meg\nwrdata cm2.txt i(VA)\n.endc\n.end\n")
     run_ngspice(work, "cm2.spice", "cm2.log")
     data = read_columns(os.path.join(work, "cm2.txt"), 3, single=True)

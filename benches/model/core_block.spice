@@ -1,7 +1,6 @@
 * zamreg model bench: amplifier, second stage and damping stage, with FB, N1, PG and VOUT held
 * Bias, trim DAC (mid-scale code, regulating) and comparator (idle) load N1 and N1D as in the regulator.
 * N1, PG, FB and VOUT are held at the regulator's operating point at 1 mA (params.spice).
-* N1 and PG are pulse sources whose pulse starts at their own level; the steps below alter it.
 .include preamble.spice
 .include params.spice
 
@@ -35,8 +34,8 @@ XDAC VIN 0 IB_DAC CAL_HV CALB_HV T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 N1 N1D trimd
 XCMP VIN 0 VDDL CK_HV CKB_HV N1 N1D CMP cmp
 
 VFB FB 0 {fb_op} ac 0
-VN1 N1 0 dc {n1_op} ac 0 pulse({n1_op} {n1_op} 100n 5n 5n 400n 10u)
-VPG PG 0 dc {pg_op} ac 0 pulse({pg_op} {pg_op} 100n 5n 5n 200n 10u)
+VN1 N1 0 dc {n1_op} ac 0
+VPG PG 0 dc {pg_op} ac 0
 VVOUT VOUT 0 {vout_op}
 
 .control
@@ -45,7 +44,6 @@ let fb_hi = @vfb[dc] + 0.1
 let n1_0 = @vn1[dc]
 let n1_lo = @vn1[dc] - 0.3
 let n1_hi = @vn1[dc] + 0.3
-let pg_0 = @vpg[dc]
 let pg_lo = @vpg[dc] - 0.02
 let pg_hi = @vpg[dc] + 0.02
 let vin_lo = @vvin[dc] - 0.01
@@ -57,15 +55,15 @@ wrdata ea_dc.txt i(VN1)
 * amplifier's output conductance at N1, second stage's current into PG against N1
 dc VN1 $&n1_lo $&n1_hi 2m
 wrdata n1_dc.txt i(VN1) i(VPG)
-* the amplifier's swing at N1, and the second stage over all of N1: push, pull and the slew boost
-* (steps of 2 mV: the boost turns on within 5 mV of N1)
+* the amplifier's swing at N1, and the second stage over all of N1: push and pull (steps of 2 mV: the
+* pull's cut-off is a kink within a few mV)
 dc VN1 0 $&vin_hi 2m
 wrdata n1_swing.txt i(VN1) i(VPG)
 * PG's conductance against PG
 dc VPG $&pg_lo $&pg_hi 1m
 wrdata pg_dc.txt i(VPG)
 * PG from near ground to near the rail: at N1's operating point, and with N1 at ground, where the pull
-* and the slew boost both sink their most (their headroom)
+* sinks its most (its headroom)
 dc VPG 0.05 $&pg_top 10m
 wrdata pg_wide.txt i(VPG)
 alter VN1 dc = 0
@@ -95,22 +93,5 @@ alter VVIN ac = 1
 ac dec 20 1k 100meg
 wrdata vin_ac.txt i(VPG)
 alter VVIN ac = 0
-* M4's push and cut-off: PG stepped down (and up) by d in 5 ns, at 100 ns, held for 200 ns;
-* G4 follows PG through Cm2, so M4's current jumps and then recovers at G4's own rate
-save VPG#branch VN1#branch N1
-foreach d 0.05 0.1 0.2 0.3 0.4 0.5 -0.1 -0.3
-  let pg_d = pg_0 - $d
-  alter @vpg[pulse] = [ $&pg_0 $&pg_d 100n 5n 5n 200n 10u ]
-  tran 0.5n 300n
-  wrdata pg_step_$d i(VPG)
-end
-alter @vpg[pulse] = [ $&pg_0 $&pg_0 100n 5n 5n 200n 10u ]
-* the slew boost's delay: N1 stepped down by d in 5 ns, at 100 ns, held for 400 ns
-foreach d 0.2 0.25 0.3 0.4
-  let n1_d = n1_0 - $d
-  alter @vn1[pulse] = [ $&n1_0 $&n1_d 100n 5n 5n 400n 10u ]
-  tran 0.5n 500n
-  wrdata n1_step_$d i(VPG) v(N1)
-end
 .endc
 .end

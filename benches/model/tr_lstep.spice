@@ -12,7 +12,7 @@ RREF VREFS VREF 1k
 
 * controls held as levels: regulating, mid-scale code (as benches/lstep.spice), but enabled from the
 * start, so that the step starts from the operating point, as the model's does: the damping stage's gate
-* recovers slowly (f4 near 16 kHz at tt), and after an enable at 0.5 us N1 still sat 46 mV below its
+* recovers slowly (f4 near 20 kHz at tt), and after an enable at 0.5 us N1 still sat 46 mV below its
 * operating point at 20 us (tt). Where ngspice finds no operating point (ss_cold) the project's transient
 * one (60 us, signoff's [spice] init) stands in; tools/zamreg_model.py notes it, and N1's drift before the step.
 VEN ENS 0 {vddl}

@@ -12,7 +12,7 @@ RREF VREFS VREF 1k
 
 * controls held as levels, enabled from the start, as benches/model/tr_lstep.spice: the regulator starts
 * at its operating point on the held rail, and the 60 us before the window let the damping stage's gate
-* (f4 near 16 kHz at tt) settle. Where ngspice finds no operating point the project's transient one
+* (f4 near 20 kHz at tt) settle. Where ngspice finds no operating point the project's transient one
 * (60 us, signoff's [spice] init) stands in.
 VEN ENS 0 {vddl}
 REN ENS EN 10k

@@ -13,9 +13,10 @@ its extracted netlist. The other blocks (bias, pass device and divider, trim DAC
 are simulated as schematics. A Verilog-A model (model/zamreg.va) is fitted at each run to block simulations of
 these cells and carries a 1 ms record of logic switching noise on the rail; the calibration logic has its own
 self-checking bench and reset test in Icarus and goes through the kit's stock OpenROAD flow; doc/datasheet.md
-is built from the last sign-off run by `make datasheet`. The redesigned pass-gate drive meets the phase margin
-at both loop breaks, but its damping stage pushes against every fast fall of the pass gate, and the load step,
-the start-up and the output after calibration at -40 C are now missed (see signoff/pending).
+is built from the last sign-off run by `make datasheet`. The pass-gate drive meets the phase margin at both
+loop breaks, the load step, the start-up and the output after calibration at every corner; a push limit and a
+return limit in the damping stage bound its large-signal current. One mismatch sample falls into a limit
+cycle after a fast release to 50 uA, and the rail's fast edges still reach the output (see signoff/pending).
 
 ## Block diagram
 
@@ -26,10 +27,11 @@ the start-up and the output after calibration at -40 C are now missed (see signo
  VREF 0.4 V -->+ cal mux --> EA --N1--> second stage --PG--> pass PMOS -------+--> VOUT
  FB ---------->+            | ^ N1D     class AB:       |    4000/0.45        |
                ^            | |         push MP4 x2,    |                     |
-               |            | |         pull MN5 x2.5,  DFC from VIN: M4 128/1 divider 2R:R
-               |            | |         slew boost MB   with Cm2 4 pF to G4,  |
-               |            | |                         G4 on a 1/512 diode,  |
-               |            | |                         replica sink MN4S     |
+               |            | |         pull MN5 x3     DFC from VIN: M4 128/1 divider 2R:R
+               |            | |                         with Cm2 4 pF to G4,  |
+               |            | |                         G4 on a 1/768 diode,  |
+               |            | |                         replica sink MN4S,    |
+               |            | |                         push and return limits|
                |            | +-- trim DAC (5 b + 1/2)                        |
                |            +---- comparator --> CMP_L                        |
                +--------------------------------------------------- FB -------+
@@ -41,7 +43,7 @@ the start-up and the output after calibration at -40 C are now missed (see signo
 | block | file | what it holds |
 |---|---|---|
 | bias | cells/bias.spice | constant-gm reference with start-up, 5 uA PTAT sinks, 2.25 uA flat DAC current, analog-ready flag, logic-supply detector |
-| core | cells/ea.spice, second_stage.spice, dfc.spice, core.spice | PMOS-input amplifier with input mux and N1-N1D equaliser, class-AB second stage with slew boost, damping stage from VIN with its diode and replica sink, Cm1 and its cut switch |
+| core | cells/ea.spice, second_stage.spice, dfc.spice, core.spice | PMOS-input amplifier with input mux and N1-N1D equaliser, class-AB second stage, damping stage from VIN with its diode, replica sink and push and return limits, Cm1 and its cut switch |
 | pass | cells/pass.spice | hv PMOS pass device, Cp from PG to VOUT, rppd divider, gate pull-up |
 | trimdac | cells/trimdac.spice | 5 binary bits and a half step, steered between N1 and N1D |
 | cmp | cells/cmp.spice | PMOS-input StrongARM, SR latch, down-shift to VDDL |
@@ -54,8 +56,8 @@ the start-up and the output after calibration at -40 C are now missed (see signo
 
 ## Results
 
-All figures are from the `signoff run signoff/zamreg.toml` and `signoff run signoff/core.toml` that `.ci/run`
-made on a clean clone at commit d966137, taken from those runs' spec/table.md; doc/datasheet.md holds the same
+All figures are from `signoff run signoff/zamreg.toml -j 8` and `signoff run signoff/core.toml` on the working
+tree whose sources this commit holds, taken from those runs' spec/table.md; doc/datasheet.md holds the same
 run's figures with minimum, typical and maximum, and its plots. **Extracted** means the core ran as its Magic
 extraction (capacitance only) from the drawn layout, with the other blocks as schematics. Worst value over the
 corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the fixed-seed mismatch
@@ -63,27 +65,27 @@ samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1983 V | tt | met, extracted |
-| Output after enable and trim, 10 mA, every corner | 1.182 to 1.218 V | 0.6054 V | ss_cold | **missed**, extracted (signoff/pending) |
-| Lowest output after trim, 50 uA to 20 mA, 8 samples | at least 1.182 V | -0.016 V | ss_cold sample 8 | **missed**, extracted |
-| Highest output after trim, 50 uA to 20 mA, 8 samples | at most 1.218 V | 1.2481 V | ss_cold sample 4 | **missed**, extracted |
-| Input-referred offset after trim, 16 samples | at most 2 mV | 1.93 mV | tt sample 13 | met, extracted |
-| Offset before trim, mid-scale code (printed) | none | 6.24 mV | tt, 16 samples | measured, extracted |
-| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.5 deg (pass gate; 58.1 deg at FB) | ff_hot, 50 uA, 100 pF | met, extracted |
-| Supply rejection at DC, 10 mA | at least 50 dB | 66.1 dB | ss_cold | met, extracted |
-| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 36.2 dB | ss_cold | met, extracted |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.2 dB | ss_cold | missed, extracted |
-| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 926 mV (169 mV at tt) | ss_cold | **missed**, extracted |
-| Start-up from enable to within 1 %, calibration included | at most 20 us | 25.4 us | ss_cold, 20 mA | **missed**, extracted |
+| Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1977 V | tt | met, extracted |
+| Output after enable and trim, 10 mA, every corner | 1.182 to 1.218 V | 1.1977 V | ss_cold | met, extracted |
+| Lowest output after trim, 50 uA to 20 mA, 8 samples | at least 1.182 V | 1.1909 V | ss_cold sample 6 | met, extracted |
+| Highest output after trim, 50 uA to 20 mA, 8 samples | at most 1.218 V | 1.3616 V (1.2011 V in every other sample) | tt sample 6 | **missed**, extracted (a limit cycle after the 20 mA to 50 uA return) |
+| Input-referred offset after trim, 16 samples | at most 2 mV | 0.76 mV | tt sample 3 | met, extracted |
+| Offset before trim, mid-scale code (printed) | none | 6.43 mV | tt, 16 samples | measured, extracted |
+| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.4 deg (pass gate) | ff_hot, 50 uA, 100 pF | met, extracted |
+| Supply rejection at DC, 10 mA | at least 50 dB | 66.8 dB | ff_hot | met, extracted |
+| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 37.5 dB | ss_cold | met, extracted |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.8 dB | ss_cold | missed, extracted |
+| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 72.1 mV (53.1 mV at tt) | ss_cold | met, extracted |
+| Start-up from enable to within 1 %, calibration included | at most 20 us | 11.4 us | ss_cold, 20 mA | met, extracted |
 | Bias start-up to within 5 % | at most 3 us | 1.01 us | ss_cold | met, extracted |
-| Quiescent current, clock stopped | at most 130 uA | 117.3 uA | tt | met, extracted |
-| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 66.3 dB | ss_cold, 20 mA | met, extracted |
-| Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 221 x 74 um | | SIGNOFF PASS |
-| Model's load-step undershoot against the transistors' (174.1 against 169.7 mV) | at most 20 % | 2.6 % | tt | met, model against extracted |
+| Quiescent current, clock stopped | at most 130 uA | 119.6 uA | tt | met, extracted |
+| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 67.5 dB | ss_cold, 20 mA | met, extracted |
+| Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 266 x 78 um | | SIGNOFF PASS |
+| Model's load-step undershoot against the transistors' (58.4 against 53.8 mV) | at most 20 % | 8.7 % | tt | met, model against extracted |
 | Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1979 V | tt | met, model |
-| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 38.8 mV | tt | **missed**, model |
-| Transistors on the record's worst 20 us (own row line_window_transistors; model 36.9 mV) | at most 18 mV | 31.5 mV | tt | **missed**, extracted |
-| Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.64 % | ff_hot | met, extracted |
+| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 37.8 mV | tt | **missed**, model |
+| Transistors on the record's worst 20 us (own row line_window_transistors; model 36.2 mV) | at most 18 mV | 31.9 mV | tt | **missed**, extracted |
+| Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.015 % | ff_hot | met, extracted |
 | Calibration logic's own bench: failed checks | 0 | 0 | Icarus | met, RTL |
 | Reset test: unknown outputs after reset | 0 | 0 | Icarus | met, RTL |
 | Stock flow: routing DRC, antenna and unrouted nets | 0 | 0 | ihp-sg13g2 | met, flow |
@@ -91,42 +93,42 @@ samples where the row has them.
 | Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.095 ns | fast | met, flow |
 
 The pass-gate drive follows the revised plan: the damping stage is a PMOS from the rail with Cm2 to its gate,
-which is held by a series stack of its own fingers (1/512), its quiescent current is taken from the pass gate by
-a replica sink, and the second stage is class AB with a slew boost. Small-signal it does what it was built for:
-46.5 deg or more at the pass-gate break and 58.1 deg or more at FB at every corner, load and capacitance, the
-output impedance's Q at most 0.94, the supply rejection at 100 kHz kept (36.2 dB), and every load release
-settled within 0.64 % from 10 us after its edge. Large-signal it does not: below its corner (30 to 80 kHz) the
-damping stage acts as 1 to 2 nF of Miller capacitance on the pass gate and pushes 4 to 6 times its quiescent
-current against every fast fall, which the class-AB pull (25 uA) and the boost (a relay on N1, 80 to 140 uA)
-cannot outrun at -40 C. The 1 to 10 mA step collapses the output at ss_cold (926 mV; 169 mV at tt), and at the
-calibration's release the output takes 21 to 25 us to come up at ss_cold, so the output after trim, the trim
-residue at the code's ends and the start-up miss there. doc/design-notes.md records the attempts; the review of
-the redesigned cells (doc/design_review.rst, D1 to D11) proposes a one-sided clamp on the damping stage's gate
-and a proportional pull-down, which are not built.
+which is held by a series stack of six of its own fingers (1/768), its quiescent current is taken from the pass
+gate by a replica sink, and the second stage is class AB (pull mirrored 3 times, 30 uA at most). Below its
+corner (near 20 kHz) the damping stage would act as a Miller capacitance of about 3 nF on the pass gate and
+push several times its quiescent current against every fast fall; a push limit (a sense copy of M4 against a
+fixed sink, the excess fed back into its gate) holds M4 near 1.2 to 1.3 times its current, and a return limit
+pulls the gate back once M4 falls below about 0.6 times, so the diode only sets the small-signal corner. The
+relay-like slew boost of the first redesign is removed. Small-signal: 46.4 deg or more at the pass-gate break,
+the pass-gate floor 13.0 deg or more, supply rejection at 100 kHz 37.5 dB. Large-signal: the 1 to 10 mA step
+dips 72.1 mV at ss_cold (926 mV before the limits), start-up takes 11.4 us, and every load release settles within
+0.015 %. What is not met: in one of eight mismatch samples at tt the trim bench's 20 mA to 50 uA return with a
+0.5 us edge ends in a sustained 0.6 MHz cycle (vout_high 1.3616 V), the push limit being half on at rest in that
+sample; below the 50 uA minimum load the loop relaxes after the calibration's release (10 uA and less, 100 pF);
+and the rail's 50 ns edges reach the output (rail dip rows, psr_1m). doc/design-notes.md records the attempts
+and doc/design_review.rst the review's findings D1 to D11 with what was built for each.
 
 ![load step, transistors and model](doc/datasheet_lstep.png)
 
-The 1 to 10 mA load step of the transistors and the fitted model at tt, from the same run (doc/datasheet.md):
-through the rising edge the slew boost switches as a relay and VOUT rings near 20 MHz.
+The 1 to 10 mA load step of the transistors and the fitted model at tt, from the run that made
+doc/datasheet.md (its header names it).
 
-The model follows the transistors on the load step within 2.6 % at tt. Through the 1 ms record of logic
-switching noise on the rail the model's output moves 38.8 mV, and the transistors on the record's worst 20 us
-move 31.5 mV (the model 36.9 mV on the same window): the rail's rings at the clock's edges reach the output,
-as the supply rejection at 1 MHz (10.2 dB) shows. The planted faults are caught: the pair's polarity
+The model, with both limits and their delays in its equations, follows the transistors on the load step within
+8.7 % at tt. Through the 1 ms record of logic switching noise on the rail the model's output moves 37.8 mV, and
+the transistors on the record's worst 20 us move 31.9 mV (the model 36.2 mV on the same window): the rail's
+rings at the clock's edges reach the output, as the supply rejection at 1 MHz (10.8 dB) shows. The planted faults are caught: the pair's polarity
 (regulate), the divider's middle unit at half length (through the model's fit, row model_output), the logic's
 decision read in the strobe clock (its own bench), and a dropped via under Cm2's plate in the core's layout
 (LVS).
 
-The project's own rows are in the same run's table. Missed and listed besides the above: small_step_ringing
-(188.8 % at ss_cold, after the collapse of the load step in the same run), pass_gate_floor (8.86 deg at
-ff_hot, 50 uA, 100 pF against 10 deg), trim_residue_at_edges (403 mV at ss_cold), rail_dip_output_low and
-_high (1.1484 and 1.2526 V at ss_cold during a 100 mV rail dip with 50 ns edges; the code is kept), and
-output_impedance_q at one point where ngspice found no operating point. The core's own configuration
-(signoff/core.toml) gives SIGNOFF PASS. The verdict of the zamreg run is SIGNOFF OPEN: everything that failed is
-on signoff/pending. Only SIGNOFF PASS is signed off.
+The project's own rows are in the same run's table. Missed and listed besides the above: rail_dip_output_low
+and _high (1.1486 and 1.2547 V at ss_cold during a 100 mV rail dip with 50 ns edges; the code is kept), and
+output_impedance_q at two points (tt, 50 uA) where ngspice found no operating point. The core's own
+configuration (signoff/core.toml) gives SIGNOFF PASS. The verdict of the zamreg run is SIGNOFF OPEN: everything
+that failed is on signoff/pending. Only SIGNOFF PASS is signed off.
 
 make crossings and make drift (outside CI) were last run on the earlier pass-gate drive; doc/crossings.md
-records them and is not rerun on the redesigned cells.
+records them and is not rerun on the present cells.
 
 ![core layout](doc/core_layout.png)
 

@@ -161,6 +161,71 @@ side the break sees it in the pass device's path. Cp is in the pass cell.
 **An NMOS follower clamp on G4 ran out of headroom.** A follower from VIN to hold G4 up needed its gate
 above VIN with the body effect. Dropped for the diode stack.
 
+## The damping stage's push and return bounded
+
+The cause of the misses above is one: G4 follows every fast move of PG through Cm2, and only the diode
+(1/512 of M4) brings it back. The fix keeps the diode for the small-signal corner and bounds M4 in large
+signal with two current comparisons in cells/dfc.spice. Figures are from `build/dev` runs of the bench
+decks on the schematic (lstep, loop) and `signoff sim signoff/zamreg.toml BENCH --schematic`, unless named
+as extracted.
+
+**The push limit.** A sense copy of M4 (MLS, 8 of its 128 fingers) is compared with a fixed sink (MLR, 9
+fingers of MN8, the replica's density); the excess is mirrored 16 times into G4, so M4 cannot push much
+beyond 1.35 times its quiescent current. Attempts, the 1 to 10 mA step at ss_cold with the boost in place or
+not: without the limit, 914 mV; sense 4 against sink 6 fingers (gain 8), 77 mV with the boost ringing at 20
+MHz, 753 mV without the boost; 4 against 4 (gain 16), 61 mV at ss_cold and 48 mV at tt with no boost, but at
+ff_hot the mirrors' leakage reached G4 at rest (M4 51.5 against 54.3 uA) and the pass-gate floor at 50 uA,
+100 pF fell to -24 deg; 4 against 5, 98 mV; 4 against 5 with the pull mirror 1.6 times stronger (MN5 8u),
+54 mV, but the pass-gate margin at ff_hot, 50 uA, 0 pF fell to 38 deg (MN5 7u: 43 deg, 63 mV; 6u: 48 deg, 77
+mV); 8 against 9 with MN5 6u, 55 mV at ss_cold, 45 mV at tt, 41 mV at ff_hot, no effect at rest. With G4
+held by an ideal source the step dips 22 mV: the rest is the limit's own delay of a few tens of ns and the
+pull's 30 uA. 16 against 18 gave 50 mV for 2.3 uA more current; not taken. Kept: 8 against 9. The gain into G4 was 16
+at first; with the core extracted ngspice then found no operating point at tt (operating points, below), and a
+gain of 8 did not converge either, while 4 (MLC 2 fingers) did at the point tried; the load step is 54 mV with 8
+and 59 mV with 4 at ss_cold (44 and 45 mV at tt). Kept: 4.
+
+**The return limit.** A second sense copy (MUS, 2 fingers) against 0.31 uA from the bias (MUR) pulls G4
+down with a gain of 8 once M4 falls below about half its current. Without it, after the 10 to 1 mA return
+G4 stayed 0.1 to 0.2 V high for over 20 us and the small step at 50 uA that follows rang by 233 % at
+ss_cold; with it, under 3 % at every corner. A narrower band (MUS 4 against MUR 3 fingers, onset near 0.8
+times) let the two limits take turns after the calibration's release: four of eight ss_cold mismatch
+samples of the trim bench read 0.99 to 1.30 V. Kept: onset near 0.53 times.
+
+**The slew boost removed.** With the push bounded, the boost (a relay on N1) no longer switches in the load
+step, and removing it changed no figure of the load step; it also ends design review D2 and D6 (while
+calibrating the output now stays below 0.03 V on a 1.2 uA load at ff_hot and ss_cold).
+
+**Six diodes in series.** With G4's large-signal return no longer left to the diode, f4 can come down:
+four diodes left the floor at 9.0 deg (ff_hot, 50 uA, 100 pF), eight gave 11.4 deg or more but the trim
+bench's ss_cold sample 1 was still 17 mV high 4 us after the calibration's release (1.2169 V against 1.2012
+with four), six give 10.9 deg or more and that sample 1.2016 V. Kept: six.
+
+**After the change, on the schematic:** load step 55 mV (ss_cold), 45 (tt), 41 (ff_hot); small step ring
+0.3 % or less at tt and ss_cold, 2.1 % at ff_hot; startup 10.2 us at ss_cold, 8.4 us at tt, with the overshoot
+after the release 1.232 V at tt (1.48 V before); regulate_all, vout_low and vout_high met at every corner
+(trim bench, 8 mismatch samples); pass-gate margin 47.4 deg or more, FB margin 62 deg or more, floor 10.9
+deg or more over the 18 points; psr_dc 66.6 dB, psr_100k 37.0 dB; quiescent 120.6 uA. Unchanged: psr_1m
+11.4 dB and the rail dip (1.1545 / 1.2490 V at ss_cold).
+
+**One mismatch sample falls into a limit cycle after a fast release.** In the full run (core extracted),
+the trim bench's tt sample 6, after its 20 mA to 50 uA return with a 0.5 us edge, ran a sustained cycle of
+about 1.6 us, VOUT between 0.8 and 1.6 V (vout_high 1.3616 V): PG rises fast, G4 is kicked up and M4 turns
+off, the replica sink's 40 uA pulls PG back down against the second stage, the return limit brings G4
+back, X and N1 swing rail to rail and the push limit fires on the way down; each cycle repeats it. In that
+sample the push limit's node S already sits at 0.2 V at rest at 20 mA (0.05 to 0.09 V nominally), so the
+limit is half on: the mismatch of MLS against MLR eats its onset margin. The release bench (100 ns and 1 us
+edges, nominal devices, every corner) settles within 0.015 %. Not fixed: candidates are a larger sense and
+sink (16 against 18 fingers, half the mismatch) and a replica sink that follows M4 when M4 is switched off;
+listed (vout_high, review-D3-release-recovery).
+
+**Below the specified load the loop relaxes.** At 1.2 uA and 10 uA into 100 pF (under the 50 uA minimum)
+the output runs a 5 us cycle between 1.0 and 1.49 V after the calibration's release: with the pass device
+off, M4 is pushed off by the fast rise of PG, the replica sink's 40 uA is left to the second stage's push,
+N1 rises to 1.25 V and takes 2 to 4 us to come down, by which time VOUT has fallen below its target and the
+pass device turns on hard. A return limit four times stronger (MUG 32 fingers) brings G4 back within
+0.5 us but leaves the cycle as it is. At 25 uA it settles in 10.6 us at ss_cold. The circuit before this
+change settled at 1.2 uA in 20.5 us. Not changed: outside the specified range, stated in the datasheet.
+
 ## Trim
 
 **The trim step was 2.3 mV, not 1 mV.** The DAC unit was sized from the weak-inversion gm of the pair
@@ -327,13 +392,26 @@ current back out of VREF. On the schematic at tt the codes found are the same as
   flag (vin_ok) helped: the rest of the cause at -40 C is not found. No nodeset is in the decks: a nodeset
   names one state of one corner, and the latch's state is the one thing the benches must not choose.
 - The fallback's default 10 us ended before G4 settled, and its points were false (see the redesign above).
-  signoff's spice init now sets `optran 1 1 1 200n 60u 0`: stepping is still tried first, and the fallback
-  runs 60 us. With a 100 ns step one of the five operating points of loop at ss_cold, 1 mA, 0 pF stopped with
+  signoff's spice init then set `optran 1 1 1 200n 60u 0` (now with a supply ramp, below): stepping is still
+  tried first, and the fallback runs 60 us. With a 100 ns step one of the five operating points of loop at ss_cold, 1 mA, 0 pF stopped with
   'timestep too small'; 20 ns and 200 ns converged at the three points tried; 200 ns is kept.
 - The node shunt: without it, loop at tt, 50 uA and 20 mA into 100 pF found no point (schematic). With 10
   GOhm the extracted core's 128 separate M4 fingers each lose 7 pA from their internal gate node, 11 nA from
   G4 in all, 14 % of its diode's current, which put M4 at 48.7 uA against 37.4 uA; 1 TOhm takes 0.1 nA and is
   kept.
+
+**With the push limit the extracted core's fallback blew up at tt.** After the limits were added to the
+damping stage (the section on its push and return), every loop point at tt with the core extracted stopped
+with 'Transient op failed, timestep too small', every node voltage NaN; the schematic still converged by
+stepping. Without the push limit's output mirror MLC the point converged by stepping at once, and without the
+return limit's MUG it did not, and with the push limit's gain cut from 16 to 4 (MLC 2 of its 8 fingers) it
+did, where 8 did not; a nodeset of the latch and of 15 core nodes at their schematic values, and 1
+GOhm from P to VIN, did not help; the node shunt at 10 GOhm did (which takes current from G4, above). Attempts
+of the fallback at tt, 20 mA, 0 pF: 50 ns steps, converged there, but three of 18 loop points still failed;
+50 ns with the supplies ramped over 5 us, the first point converged and a later one of the bench's operating
+points did not; 100 ns with the supplies ramped over 20 us converged at every point of the bench, with M4 at
+36.4 uA (schematic 36.9). Kept: `optran 1 1 1 100n 60u 20u`. Why the transient from a supply switched on at
+once diverges is not found.
 
 ## The model
 

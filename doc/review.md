@@ -35,15 +35,15 @@ The cases that the review of the landed circuit added beside R12:
 | divider ratio error | trim, divider_error_mv per sample | 0.30 mV sigma at VOUT with units of 4 by 616 um (was 0.95 mV with 2 by 308 um); met, see R9 |
 | crossings and drift | `make crossings` and `make drift` at commit da91e66, core extracted (doc/crossings.md) | every block works at the four crossings (ss at -40 C and 1.8 V, ff at 105 C and 1.5 V, ss with bcs passives, ff with wcs passives); small_step_ringing is also missed at three of them (52.3 % at ff_hot_1v5), phase_margin and pass_gate_floor at all four; drift under R8 |
 | start-up at 50 uA without a limit cycle when Cm1 reconnects | startup at 50 uA into 100 pF, every corner (row startup), and a scratch copy of the bench that also measured VOUT's swing from 5 us after ready to 30 us (run with rshunt=1e11, at a54952e) | settles within 1 % in 8.8 us or less; after ready VOUT rings for about 1.5 us (peaks of 1.217 to 1.247 V) and then stays still, with no swing of 0.1 mV or more at any corner: no limit cycle |
-| the core drawn | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the core's own row core_gain and the planted layout fault; `python3 layout/rules.py build/gds/core.gds` | SIGNOFF PASS at d966137 (clean clone); the redesigned core is 220.7 by 73.6 um (16232 um2 in LVS); gain from FB to PG 66.3 dB or more against 50 dB; LU.b worst 5.75 um against 20 um, no wide-metal spacing violation; the dropped via under Cm2's bottom plate (its tab to G4) fails LVS |
+| the core drawn | `make layout`, then `signoff run signoff/core.toml`: DRC, LVS, extraction, the core's own row core_gain and the planted layout fault; `python3 layout/rules.py build/gds/core.gds` | SIGNOFF PASS on the tree of the commit adding the limits; the core is 266.2 by 78.4 um (20856 um2 in LVS), the MN4S row with the limits' mirrors setting its width; gain from FB to PG 67.5 dB or more against 50 dB; LU.b worst 5.75 um against 20 um, no wide-metal spacing violation; the dropped via under Cm2's bottom plate (its tab to G4) fails LVS |
 
 | the model fitted to the cells | model bench at tt: block simulations of the core (extracted), bias, trim DAC, comparator and pass cell, the fit, then the transistors and the model on the locked load step (row model_load_step, own row model_output); `signoff sim signoff/zamreg.toml model --corner tt` | undershoot 16.97 mV (model) against 18.71 mV (transistors), 9.31 % against 20 %; model output 1.1975 V against the transistors' 1.1974 V. The planted fault divider_unit_length (the divider's middle unit at half length) takes the model's output to 0.998 V through the pass block's simulation and is caught by model_output |
 | logic switching noise on the rail | model_line: the fitted model through 1 ms of tests/cases/line_record.txt (rail 1.5 to 1.8 V with 1 us edges, and a ring of up to 50 mV at each edge of the 4 MHz clock), 10 mA into 100 pF; `signoff sim signoff/zamreg.toml model_line --corner tt` | missed: 31.3 mV against 18 mV, worst 0.14 us into a 1 us fall of the rail by 283 mV; the model's rejection matches the psr bench's within 0.8 dB to 3 MHz, so the cause is the regulator's rejection above 300 kHz (doc/design-notes.md, the model) |
 | the calibration logic alone | cal_bench and cal_reset in Icarus (tb/), and the planted fault cal_read_in_strobe (the decision read in the strobe clock); `signoff sim signoff/zamreg.toml cal_bench --corner tt` | 0 failed checks over 35 searches (26 planted offsets from -40 to +40 mV, restarts on aok before and after ready, en falling in each phase); 0 unknown outputs at 18 check times after reset; the fault gives 840 failures (run by a private configuration holding the two logic rows, `--only faults`). The RTL takes 26 clocks from aok's rise to ready (6.5 us at 4 MHz), not the 29 that the architecture's section 3 estimates |
 | the logic laid out | flow: the stock OpenROAD flow on ihp-sg13g2, CORNERS = slow fast, 5 % derate, each corner timed alone on the routed design; `signoff sim signoff/zamreg.toml flow --corner tt` | 0 routing DRC errors, 0 antenna violations, 0 unrouted nets; worst setup slack 4.64 ns (slow, the 5 ns bound on the asynchronous en and aok; clocked paths 148.6 ns), worst hold slack 0.095 ns (fast); 143 cells, 24 registers |
 
-- Large-signal, the redesigned damping stage pushes against every fast fall of the pass gate (D1 below): the
-  load step, the start-up and the output after calibration at ss_cold are missed.
+- Large-signal, the damping stage's push and return are bounded by two limits (D1, D3 below); one mismatch
+  sample at tt falls into a limit cycle after a fast release to 50 uA (vout_high, listed).
 
 - The N1-N1D equaliser is below threshold at ss_cold; the two settle clocks carry the reset (R7 rows pass).
 - Comparator kickback through the unequal impedances of N1 and N1D can flip a decision on a residue under
@@ -54,26 +54,26 @@ The cases that the review of the landed circuit added beside R12:
 The plan's revised pass-gate drive was reviewed (R13 to R18); the cells built to it were then read by a
 fresh reviewer who had only the specification, the plan and the cells, and who ran their own cases on the
 schematic (D1 to D11, doc/design_review.rst). Figures in this table are from `signoff run
-signoff/zamreg.toml -j 8` in `.ci/run` on a clean clone at commit d966137, core extracted, unless a row says
-otherwise; the reviewer's figures are marked as such.
+signoff/zamreg.toml -j 8` on the working tree whose sources the commit adding the push and return limits holds,
+core extracted, unless a row says otherwise; the reviewer's figures are marked as such.
 
 | finding | run or test | result |
 |---|---|---|
-| R13 the 1 to 10 mA step while M4's gate recovers | lstep at every corner prints fb_minus_vref_mv and M4's current (before the step and at the lowest point) beside undershoot_mv | missed: 169 mV at tt (FB 37.6 mV below VREF, M4 98 uA against 38 uA before), 175 mV at ff_hot, 926 mV at ss_cold (FB 309 mV below VREF, M4 126 uA against 30 uA); listed (load_step) |
-| R14 start-up with a low damping corner | startup at every corner at 50 uA and 20 mA into 100 pF (ss_cold, 20 mA, 100 pF among them) and own row startup_light_unloaded at tt, 50 uA, 0 pF | 13.3 us at tt, 50 uA, 0 pF (met); 25.4 us at ss_cold, 20 mA and 21.4 us at ss_cold, 50 uA (limit 20 us): missed and listed (startup) |
+| R13 the 1 to 10 mA step while M4's gate recovers | lstep at every corner prints fb_minus_vref_mv and M4's current (before the step and at the lowest point) beside undershoot_mv | met: 72.1 mV at ss_cold (FB 23.6 mV below VREF, M4 38 uA at the dip against 23 uA before), 53.1 mV at tt, 47.1 mV at ff_hot; it was 926 mV at ss_cold before the push limit |
+| R14 start-up with a low damping corner | startup at every corner at 50 uA and 20 mA into 100 pF (ss_cold, 20 mA, 100 pF among them) and own row startup_light_unloaded at tt, 50 uA, 0 pF | met: 11.4 us at ss_cold, 20 mA (25.4 us before the limits); 8.0 us at tt, 50 uA, 0 pF |
 | R15 PG's balance with temperature | the replica sink MN4S; trim_edges prints ss_push_ua and fb_minus_vref_mv at planted offsets at both ends of the code, at ss_cold and ff_hot; trim prints fb_minus_vref_mv per mismatch sample; `make crossings` runs both at the four crossings | one point checked before the run: ff_hot, -15.5 mV planted (code at its end), push 7.7 uA, FB - VREF 0.09 mV (`signoff sim signoff/zamreg.toml trim_edges --corner ff_hot --at planted=-0.0155`); the full run's figures are in its spec/table.md. make crossings was not rerun on the redesigned cells, and trim does not print the push |
 | R16 no cap in series with M4 | loop prints m4_vsd, m4_ua and m4_gm_us beside both margins | M4 23.5 to 55.3 uA (ss_cold to ff_hot), its VSD 0.33 to 1.10 V, its transconductance 0.38 to 0.49 mS at every point; no series device |
 | R17 UGF bound | loop prints ugf_fb_hz and ugf_pg_hz | FB-break UGF 0.55 to 0.92 MHz, under the bound of half the output pole (1.1 MHz at ff_hot, 50 uA, 100 pF); pass-gate break 1.85 to 14.8 MHz |
 | R18 rail dip below the analog-ready threshold | rampup's dip scenarios; model_line and line_window_transistors | no change in this redesign; the record's lowest rail is 1.453 V in the model run |
-| phase margin at both breaks | loop, every corner, 50 uA to 20 mA, 0 and 100 pF | met: 46.5 deg or more at the pass gate (ff_hot, 50 uA, 100 pF), 58.1 deg or more at FB |
-| D1 load step and push | lstep, as R13 | missed, listed; not fixed |
-| D2 boost limit cycle | lstep; load_release | the ringing after the 1 to 10 mA step is in lstep; the release bench is met (0.64 % or less from 10 us after each edge, every corner, 0 and 100 pF) |
-| D3 M4 off after a fast release | load_release | VOUT is within 0.64 % from 10 us after each edge, but a step on top of the first 10 us is not run; listed |
-| D4 f4 and Cp against the plan | loop, pass_gate_floor | floor 8.86 deg at ff_hot, 50 uA, 100 pF; listed |
+| phase margin at both breaks | loop, every corner, 50 uA to 20 mA, 0 and 100 pF | met: 46.4 deg or more (ff_hot, 50 uA, 100 pF; the pass-gate break) |
+| D1 load step and push | lstep, as R13 | fixed: the push limit in cells/dfc.spice and the pull mirror at 3 times; 72.1 mV at ss_cold |
+| D2 boost limit cycle | lstep; load_release | fixed: the boost is removed; small_step_ringing 3.2 % or less, load_release 0.015 % or less |
+| D3 M4 off after a fast release | load_release; lstep's small step 10 us after the return; trim (mismatch) | the return limit brings G4 back (the small step rings 3.2 % or less, 233 % before at ss_cold on the schematic); but in trim's tt sample 6 the 20 mA to 50 uA return with a 0.5 us edge ends in a sustained cycle (vout_high 1.3616 V); listed |
+| D4 f4 and Cp against the plan | loop, pass_gate_floor | met: floor 13.0 deg or more with six diodes in series (f4 near 20 kHz) and Cp 60 um |
 | D5 offset spread before trim | offset (16 samples) prints the offset before trim; reviewer's 15 seeds on the schematic | reviewer: 5.8 mV sigma; the full run's offset and trim rows are in spec/table.md; listed, not changed |
-| D6 boost during calibration | startup prints vout_min_cal_v; no highest output during calibration is printed | reviewer: VOUT to 0.48 V on 1 MOhm at ff, 105 C; listed, not fixed |
-| D7 overshoot after calibration's release | startup | startup missed at ss_cold (R14 row above) |
+| D6 boost during calibration | startup at iload = 1.2 uA, ss_cold and ff_hot (`signoff sim signoff/zamreg.toml startup --corner ss_cold,ff_hot --schematic --at iload=1.2e-6`) | fixed by removing the boost: VOUT stays below 0.03 V while calibrating |
+| D7 overshoot after calibration's release | startup | met (R14 row above); the overshoot after the release is 1.232 V at tt, 50 uA on the schematic (1.48 V before) |
 | D8 operating points | loop prints M4's current; signoff's spice init runs the fallback 60 us | M4 at its settled value at every loop point (above); listed (operating-points) |
-| D9 quiescent | iq at tt | 117.3 uA against 130 uA: met |
-| D10 rejection above 1 MHz | psr, model_line, line_window_transistors | psr_1m stretch missed; transistors 31.5 mV on the worst 20 us of the record against the model's 36.9 mV; listed |
+| D9 quiescent | iq at tt | 119.6 uA against 130 uA: met |
+| D10 rejection above 1 MHz | psr, model_line, line_window_transistors | psr_1m stretch missed (10.8 dB); transistors 31.9 mV on the worst 20 us of the record against the model's 36.2 mV; listed |
 | D11 comments | the cells | corrected to the measured figures |
