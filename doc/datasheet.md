@@ -5,23 +5,22 @@ zamreg is a capacitor-less low-dropout regulator for the LO and divider domain o
 SG13G2. It delivers 1.2 V within 1.5 % after trim at 50 uA to 20 mA, from a 1.5 to 1.8 V rail shared with
 digital logic, from -40 to 105 C, and is stable from 0 to 100 pF of load with no external capacitor. The loop
 has three stages with damping-factor-control compensation: a PMOS-input error amplifier, a class-AB second
-stage with a slew boost and an hv PMOS pass device, with a damping stage from the rail and its capacitor (Cm2)
-at the pass gate that damp the non-dominant pole pair, a capacitor (Cp) across the pass device, and a Miller
-capacitor (Cm1) from the output to the amplifier. An rppd divider of one third feeds the output back. At
-enable, a small calibration logic on the SoC's 1.2 V supply ties both amplifier inputs to the reference and
-trims the amplifier's offset by a successive-approximation search on a 5-bit current DAC in the amplifier's
-load, about 1 mV a step over +-16 mV, read by a clocked StrongARM comparator. Then it closes the loop and
-holds the code until enable falls. Every analog device is an sg13_hv device, rppd or MIM capacitor, and only
-the logic uses lv devices.
+stage and an hv PMOS pass device, with a damping stage from the rail and its capacitor (Cm2) at the pass gate
+that damp the non-dominant pole pair (its large-signal current bounded by a push limit and a return limit), a
+capacitor (Cp) across the pass device, and a Miller capacitor (Cm1) from the output to the amplifier. The load
+must be 50 uA or more: at 10 uA and less into 100 pF the loop relaxes in a 5 us cycle after the calibration's
+release. An rppd divider of one third feeds the output back. At enable, a small calibration logic on the SoC's
+1.2 V supply ties both amplifier inputs to the reference and trims the amplifier's offset by a
+successive-approximation search on a 5-bit current DAC in the amplifier's load, about 1 mV a step over +-16
+mV, read by a clocked StrongARM comparator. Then it closes the loop and holds the code until enable falls.
+Every analog device is an sg13_hv device, rppd or MIM capacitor, and only the logic uses lv devices.
 
-All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at the HEAD of /work/main is
-8d365d8, but 9 of the 44 recorded inputs that it tracks differ from it (cells/dfc.spice, cells/pass.spice,
-cells/second_stage.spice, benches/loop.spice, benches/lstep.spice, benches/trim_edges.spice, cells/dfc.spice,
-cells/pass.spice, cells/second_stage.spice), so the run was made from other files, on 2026-12-25 23:34 UTC
-(run folder build/signoff/zamreg), except the curves whose captions name another run. Its verdict was SIGNOFF
-OPEN. The core (amplifier, second stage, damping stage, Cm1 and Cm2) is drawn, and every regulator bench
-simulates its Magic extraction (capacitance only) with the bias, pass device, trim DAC, comparator and level
-shifters as schematics. The tables call that "extracted core".
+All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at commit 098f62a, the HEAD
+of the checkout that ran it, whose files match all 44 tracked inputs that report.json records by hash, on
+2026-12-25 23:34 UTC (run folder build/signoff/zamreg), except the curves whose captions name another run. Its
+verdict was SIGNOFF OPEN. The core (amplifier, second stage, damping stage, Cm1 and Cm2) is drawn, and every
+regulator bench simulates its Magic extraction (capacitance only) with the bias, pass device, trim DAC,
+comparator and level shifters as schematics. The tables call that "extracted core".
 
 ## Pins
 
@@ -170,11 +169,9 @@ from the waveforms at half of VDDL, and the code is the one held at the end of t
 ![Start-up with calibration](datasheet_startup.png)
 
 Start-up with calibration at each corner and load, extracted core, 100 pF. The lower panels show the logic's
-signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at the HEAD of /work/main is
-8d365d8, but 9 of the 44 recorded inputs that it tracks differ from it (cells/dfc.spice, cells/pass.spice,
-cells/second_stage.spice, benches/loop.spice, benches/lstep.spice, benches/trim_edges.spice, cells/dfc.spice,
-cells/pass.spice, cells/second_stage.spice), so the run was made from other files, 2026-12-25 23:34 UTC, run
-folder build/signoff/zamreg.
+signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at commit 098f62a, the HEAD of
+the checkout that ran it, whose files match all 44 tracked inputs that report.json records by hash, 2026-12-25
+23:34 UTC, run folder build/signoff/zamreg.
 
 ## Trim
 
@@ -188,21 +185,17 @@ trim_rails_beyond_range).
 
 Code found by the calibration against an offset planted at the pair's reference-side gate (trim_edges),
 extracted core, 1 mA, 100 pF. The dashed line is 1 mV a step about mid-scale. From `signoff run
-signoff/zamreg.toml` at the HEAD of /work/main is 8d365d8, but 9 of the 44 recorded inputs that it tracks
-differ from it (cells/dfc.spice, cells/pass.spice, cells/second_stage.spice, benches/loop.spice,
-benches/lstep.spice, benches/trim_edges.spice, cells/dfc.spice, cells/pass.spice, cells/second_stage.spice),
-so the run was made from other files, 2026-12-25 23:34 UTC, run folder build/signoff/zamreg.
+signoff/zamreg.toml` at commit 098f62a, the HEAD of the checkout that ran it, whose files match all 44 tracked
+inputs that report.json records by hash, 2026-12-25 23:34 UTC, run folder build/signoff/zamreg.
 
 ## Supply rejection
 
 ![Supply rejection](datasheet_psr.png)
 
 Rejection from VIN to VOUT at 10 mA, each corner, 0 and 100 pF, extracted core. The markers are the limits at
-DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at the HEAD of /work/main is
-8d365d8, but 9 of the 44 recorded inputs that it tracks differ from it (cells/dfc.spice, cells/pass.spice,
-cells/second_stage.spice, benches/loop.spice, benches/lstep.spice, benches/trim_edges.spice, cells/dfc.spice,
-cells/pass.spice, cells/second_stage.spice), so the run was made from other files, 2026-12-25 23:34 UTC, run
-folder build/signoff/zamreg.
+DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at commit 098f62a, the HEAD of
+the checkout that ran it, whose files match all 44 tracked inputs that report.json records by hash, 2026-12-25
+23:34 UTC, run folder build/signoff/zamreg.
 
 ## Loop gain
 
@@ -223,22 +216,18 @@ distance of the pass-gate phase from -180 deg wherever its gain is above 1.
 
 Loop gain magnitude and phase at both breaks, extracted core, at four of the eighteen loop points: the
 typical, the least margin (ss_cold, 1 mA, 100 pF), the lightest load at ff_hot, and the heaviest load without
-capacitance. The dots mark the crossings in the table. From `signoff run signoff/zamreg.toml` at the HEAD of
-/work/main is 8d365d8, but 9 of the 44 recorded inputs that it tracks differ from it (cells/dfc.spice,
-cells/pass.spice, cells/second_stage.spice, benches/loop.spice, benches/lstep.spice, benches/trim_edges.spice,
-cells/dfc.spice, cells/pass.spice, cells/second_stage.spice), so the run was made from other files, 2026-12-25
-23:34 UTC, run folder build/signoff/zamreg.
+capacitance. The dots mark the crossings in the table. From `signoff run signoff/zamreg.toml` at commit
+098f62a, the HEAD of the checkout that ran it, whose files match all 44 tracked inputs that report.json
+records by hash, 2026-12-25 23:34 UTC, run folder build/signoff/zamreg.
 
 ## Load step and the Verilog-A model
 
 ![Load step](datasheet_lstep.png)
 
 Load step from 1 to 10 mA with 1 us edges into 100 pF at tt: transistors (extracted core) and the fitted
-Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at the HEAD of /work/main is
-8d365d8, but 9 of the 44 recorded inputs that it tracks differ from it (cells/dfc.spice, cells/pass.spice,
-cells/second_stage.spice, benches/loop.spice, benches/lstep.spice, benches/trim_edges.spice, cells/dfc.spice,
-cells/pass.spice, cells/second_stage.spice), so the run was made from other files, 2026-12-25 23:34 UTC, run
-folder build/signoff/zamreg.
+Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at commit 098f62a, the HEAD of
+the checkout that ran it, whose files match all 44 tracked inputs that report.json records by hash, 2026-12-25
+23:34 UTC, run folder build/signoff/zamreg.
 
 Fitted parameters (fit.json):
 
