@@ -57,7 +57,8 @@ cycle after a fast release to 50 uA, and the rail's fast edges still reach the o
 ## Results
 
 All figures are from `signoff run signoff/zamreg.toml -j 8` and `signoff run signoff/core.toml` on the working
-tree whose sources this commit holds, taken from those runs' spec/table.md; doc/datasheet.md holds the same
+tree of commit 098f62a's sources, taken from those runs' spec/table.md; `.ci/run` on a clean clone of b336308
+gave the same table in every row (signoff/README.md); doc/datasheet.md holds the same
 run's figures with minimum, typical and maximum, and its plots. **Extracted** means the core ran as its Magic
 extraction (capacitance only) from the drawn layout, with the other blocks as schematics. Worst value over the
 corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the fixed-seed mismatch
