@@ -25,7 +25,7 @@ IPPG 0 PGC dc 0 ac 0
 XLOAD VOUT 0 load iload={iload} cload={cload}
 
 .control
-save FB FBA PGC PGP VOUT VIN vpfb#branch vppg#branch @n.xreg.xcore.x3.nsg13_hv_pmos[ids] @n.xreg.xcore.x3.nsg13_hv_pmos[gm]
+save FB FBA PGC PGP VOUT VIN vpfb#branch vppg#branch @n.xreg.xcore.x0.nsg13_hv_pmos[ids] @n.xreg.xcore.x0.nsg13_hv_pmos[gm]
 * Operating point: ngspice's gmin and source stepping fail at ss_cold, and with the core extracted at tt
 * too, and a transient op stands in (signoff notes it). Where checked (psr at 10 mA and loop at 50 uA,
 * ss_cold) that point is a true one: from it, Newton converges at once. Without the 10 GOhm node shunt in
@@ -34,11 +34,11 @@ op
 
 * the damping stage at this point (R16): M4's source-drain voltage, its current and its
 * transconductance, the conductance PG sees to VIN above the stage's corner. The extracted core holds
-* M4 as 128 one-finger devices at one VSG and VSD; x3 is one of them in the extraction of the core
-* as drawn now (the schematic's is xdfc.xm4; a redrawn core renumbers them).
+* M4 as 128 one-finger devices at one VSG and VSD; x0 is one of them in the extraction of the core
+* as drawn now (the schematic's is xdfc.xm4; a redrawn core renumbers them: tests/test_extracted_names.py checks).
 let m4_vsd = v(VIN) - v(PGC)
-let m4_ua = 128e6*abs(@n.xreg.xcore.x3.nsg13_hv_pmos[ids])
-let m4_gm_us = 128e6*@n.xreg.xcore.x3.nsg13_hv_pmos[gm]
+let m4_ua = 128e6*abs(@n.xreg.xcore.x0.nsg13_hv_pmos[ids])
+let m4_gm_us = 128e6*@n.xreg.xcore.x0.nsg13_hv_pmos[gm]
 print m4_vsd m4_ua m4_gm_us
 
 * Middlebrook's combination of voltage and current injection, and a phase taken into (-270, 90] deg

@@ -22,7 +22,7 @@ VPROG PROGRAM 0 PWL(0 1m 20u 1m 21u 10m 30u 10m 31u 1m 40u 1m 41u 50u 50u 50u 50
 XLOAD VOUT 0 PROGRAM load_step cload={cload}
 
 .control
-save VOUT xreg.fb VREF @n.xreg.xreg.xcore.x3.nsg13_hv_pmos[ids]
+save VOUT xreg.fb VREF @n.xreg.xreg.xcore.x0.nsg13_hv_pmos[ids]
 * Operating point at ss_cold: ngspice's gmin and source stepping fail and a transient op stands in
 * (signoff notes it). The point it reaches is a true one where checked (psr at 10 mA and loop at 50 uA).
 * See doc/design-notes.md, operating points.
@@ -37,11 +37,11 @@ print undershoot_mv
 print overshoot_mv
 
 * beside the undershoot, at its lowest point: the amplifier's input error and M4's push into PG, which
-* the pull-down must outrun (the extracted core holds M4 as 128 one-finger devices; x3 is one in
-* the extraction of the core as drawn now, and a redrawn core renumbers them)
+* the pull-down must outrun (the extracted core holds M4 as 128 one-finger devices; x0 is one in
+* the extraction of the core as drawn now, and a redrawn core renumbers them: tests/test_extracted_names.py checks)
 meas tran t_low min_at v(VOUT) from=20u to=30u
 let fb_err = 1000*(v(xreg.fb) - v(VREF))
-let m4_push = 128e6*abs(@n.xreg.xreg.xcore.x3.nsg13_hv_pmos[ids])
+let m4_push = 128e6*abs(@n.xreg.xreg.xcore.x0.nsg13_hv_pmos[ids])
 meas tran fb_minus_vref_mv find fb_err at=$&t_low
 meas tran m4_ua_at_low find m4_push at=$&t_low
 meas tran m4_ua_before find m4_push at=19.9u

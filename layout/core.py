@@ -3,13 +3,14 @@
     $PYTHON_EXE layout/core.py build/gds/core.gds
 
 Devices are the kit's PCells (library SG13_dev). Floorplan, bottom up: two rows across the whole block,
-M4 with its diode stack MKD and the limits' sense copies in the middle (ntap ring), and above it the
-replica sink MN4S with MN8, the push limit's sink MLR, the limits' small NMOS mirrors and the stack MKS
-in the middle (ptap ring); over them on the left the second stage's NMOS and the switches beside the
-mirror with MN3 and MN3B (ptap rings), a band of Metal4 lines, and the PMOS at VIN beside the input
-pair in its own well at TAIL; on the right Cm1 and Cm2 side by side. Wiring: Metal1 up and down from
-the devices, Metal2 buses along each row, Metal3 trunks up and down, Metal4 lines across the band. Cm1
-meets its two lines at its left edge; Cm2 drops onto the buses of the MN4S row below it.
+M4 with its diode strings MKD, the limits' sense copies and MLP-MLC in the middle (ntap ring), and above
+it the replica sink MN4S with MN8, the strings MKS, the push limit's sink MLR and the small mirrors of S
+and T in the middle (ptap ring), MLS right under MLR; over them on the left the second stage's NMOS, the
+switches, the mirror with MN3 and MN3B and the return limit's MUE-MUG (ptap rings), a band of Metal4
+lines, and the PMOS at VIN beside the input pair in its own well at TAIL; on the right Cm1 and Cm2 side
+by side. Wiring: Metal1 up and down from the devices, Metal2 buses along each row, Metal3 trunks up and
+down, Metal4 lines across the band and one joining PG's halves over the MN4S row. Cm1 meets its two
+lines at its left edge; Cm2 drops onto the buses of the MN4S row below it.
 """
 
 import os
@@ -40,22 +41,27 @@ MNX = (2, 0.5, 2)     # second_stage.spice XMNX, pull mirror input
 MN5 = (6, 0.5, 6)     # second_stage.spice XMN5, in MNX's finger, common centroid with it
 MP8 = (16, 1, 2)      # dfc.spice XMP8
 MP9 = (16, 1, 2)      # dfc.spice XMP9, in MP8's finger, common centroid
-MN8 = (16, 1, 16)     # dfc.spice XMN8, half on each side of the MKS stack
-M4 = (128, 1, 128)    # dfc.spice XM4, half on each side of the MKD stack
-MKD = (1, 1, 6)       # dfc.spice XMKD1..6: six in series, each sharing a diffusion with the next
-MKS = (1, 1, 6)       # dfc.spice XMKS1..6, likewise
-MN4S = (128, 1, 128)  # dfc.spice XMN4S, half on each side of MN8 and the MKS stack
-MLS = (8, 1, 8)       # dfc.spice XMLS, push limit's sense of M4: in its finger, half each side of MKD
-MLR = (9, 1, 9)       # dfc.spice XMLR, in MN8's finger next to it, 4 left of the stack and 5 right
+MN8 = (16, 1, 16)     # dfc.spice XMN8, half on each side of the MKS and MLR chains
+M4 = (128, 1, 128)    # dfc.spice XM4, half on each side of the MKD, MLS and MUS chains
+MN4S = (128, 1, 128)  # dfc.spice XMN4S, half on each side of MN8
+# strings: (w, l, n), n devices in series, each sharing a diffusion with the next
+MKD = (1, 1, 12)      # dfc.spice XMKDA1..12 XMKDB1..12: two strings VIN to G4, one at the outer end of
+                      #   each of M4's two chains
+MKS = (1, 1, 12)      # dfc.spice XMKSA1..12 XMKSB1..12: two strings G4 to VSS, likewise in MN4S's row
+MLS = (1, 1, 2)       # dfc.spice XMLSA1/2..XMLSP1/2, push limit's sense of M4: a string of two,
+MLS_STRINGS = 16      #   sixteen in M4's finger, eight in each chain after MKD
+MLR = (1, 1, 2)       # dfc.spice XMLRA1/2..XMLRS1/2, push limit's sink: a string of two MN8 fingers,
+MLR_STRINGS = 19      #   nineteen, 10 and 9 in the two chains after MKS, under MLS
 MLD = (1, 1, 1)       # dfc.spice XMLD, push limit's NMOS mirror input
 MLM = (2, 1, 2)       # dfc.spice XMLM, in MLD's finger either side of it
-MLP = (1, 1, 1)       # dfc.spice XMLP, push limit's PMOS mirror input, in M4's row and finger
+MLP = (1, 1, 1)       # dfc.spice XMLP, push limit's PMOS mirror input, in M4's finger between its chains
 MLC = (2, 1, 2)       # dfc.spice XMLC, in MLP's finger, half on each side of it
-MUS = (2, 1, 2)       # dfc.spice XMUS, return limit's sense of M4: in its finger, one each side of MKD
-MUD = (1, 1, 1)       # dfc.spice XMUD, return limit's sense mirror input
-MUM = (1, 1, 1)       # dfc.spice XMUM, beside MUD
-MUR = (1, 1, 1)       # dfc.spice XMUR, 1 um of MP8 at its L, between MP8's two fingers
-MUE = (1, 1, 1)       # dfc.spice XMUE, return limit's output mirror input
+MUS = (2, 1, 2)       # dfc.spice XMUS, return limit's sense of M4: in its finger, at each chain's inner end
+MUD = (4, 4, 1)       # dfc.spice XMUD, return limit's sense mirror input, in the middle of MN4S's row under
+                      #   its top tracks
+MUM = (4, 4, 1)       # dfc.spice XMUM, beside MUD
+MUR = (4, 1, 4)       # dfc.spice XMUR1..4, a string of four: 1/16 of MP8 at its L, between MP8's fingers
+MUE = (1, 1, 1)       # dfc.spice XMUE, return limit's output mirror input, in a ring of its own by U's line
 MUG = (8, 1, 8)       # dfc.spice XMUG, in MUE's finger, half on each side of it
 CM2 = (52, 52)        # dfc.spice XCM2, cap_cmim
 CM1 = (52, 52)        # core.spice XCM1, cap_cmim
@@ -144,6 +150,22 @@ def part(size, k, nets):
     return (size[0] / size[2] * k, size[1], k) + nets
 
 
+def chain(size, gate, diffusions):
+    """Devices of size's w and l in series under one gate, one between each two neighbouring diffusions
+    of the list, each sharing its diffusions with its neighbours; None marks a diffusion with no wire."""
+    return (size[0], size[1], len(diffusions) - 1, diffusions[0], gate, diffusions[-1], "series",
+            tuple(diffusions))
+
+
+def strings(size, k, end, other):
+    """The diffusions of k strings of size[2] in series, one after the other, each turned round so
+    that neighbours share their ends: end, other, end, ... at the strings' ends."""
+    d = [end]
+    for i in range(k):
+        d += [None] * (size[2] - 1) + [(other, end)[i % 2]]
+    return d
+
+
 def halves(size, nets):
     """A device of an even number of fingers as two devices of half its size."""
     assert size[2] % 2 == 0
@@ -154,10 +176,12 @@ class Group:
     """One row of devices in a tap ring, Metal2 buses above (sources, drains) and below (gates).
 
     devices: (w, l, ng, source, gate, drain), or (w, l, n, first, gate, last, "series") for n devices
-    in series that share their inner diffusions, which get no wire; tracks: nets on each bus track,
-    "|" between tracks. Nets of the ring itself run straight to it on Metal1."""
+    in series that share their inner diffusions, which get no wire (see chain for a wire to some of
+    them); tracks: nets on each bus track, "|" between tracks. Nets of the ring itself run straight to
+    it on Metal1. floor: the height the top tracks start above, if not the tallest device's; the tracks
+    cross a taller device over its contacts, and its own nets drop onto them."""
 
-    def __init__(self, name, kind, ring_net, devices, top_tracks, bottom_tracks):
+    def __init__(self, name, kind, ring_net, devices, top_tracks, bottom_tracks, floor=None):
         self.name, self.cell, self.ring_net, self.points = name, ly.create_cell(name), ring_net, {}
         self.devices = devices
         pmos = kind == "pmosHV"
@@ -165,11 +189,12 @@ class Group:
         bots = [t.split() for t in bottom_tracks.split("|")] if bottom_tracks else []
         x, height, pads, strips, self.gates = 0.0, 0.0, [], [], []
         for w, l, ng, s, g, d, *series in devices:
+            diffusions = series[1] if len(series) > 1 else [s] + [None] * (ng - 1) + [d]
             c = pcell(kind, w=um(w), l=um(l), ng=1 if series else ng)
             m1 = [b.center().x for b in shapes(c, "Metal1")]
             if series:   # one single-finger device every finger pitch, so neighbours share a diffusion
                 offsets = [k * (m1[1] - m1[0]) for k in range(ng)]
-                xs, nets, h = [m1[0]] + [m1[1] + o for o in offsets], [s] + [None] * (ng - 1) + [d], w
+                xs, nets, h = [m1[0]] + [m1[1] + o for o in offsets], diffusions, w
             else:
                 offsets, xs, nets, h = [0.0], m1, [(s, d)[k % 2] for k in range(len(m1))], w / ng
             for o in offsets:
@@ -186,12 +211,12 @@ class Group:
             x += offsets[-1] + max(b.width() for b in shapes(c, "Activ")) + 0.8
             height = max(height, h)
         self.width = x - 0.8
-        ytop = [height + 0.9 + 0.8 * i for i in range(len(tops))]
+        ytop = [(floor or height) + 0.9 + 0.8 * i for i in range(len(tops))]
         ybot = [-1.4 - 0.8 * i for i in range(len(bots))]
         self.tracks = {n: y for t, y in zip(tops, ytop) for n in t}
         self.gate_tracks = {n: y for t, y in zip(bots, ybot) for n in t}
         tw = 1.0 if pmos else 0.78   # an ntap1 at least 1 um wide (NBL.a)
-        y0, y1 = (ybot[-1] if ybot else -0.6) - 0.9 - tw, ytop[-1] + 0.9
+        y0, y1 = (ybot[-1] if ybot else -0.6) - 0.9 - tw, max(ytop[-1], height) + 0.9
         x0, x1 = -1.4 - tw, self.width + 1.4
         self.ring = (x0, y0, x1 + tw, y1 + tw)
         for bx0, by0, bx1, by1 in ((x0, y0, x1 + tw, y0 + tw), (x0, y1, x1 + tw, y1 + tw),
@@ -246,22 +271,40 @@ class Group:
 M2_BUSES, M3_TRUNKS = [], []   # (y, x0, x1, net) and (x, y0, y1, net), checked for clashes
 
 
-def buses(group, trunks):
-    """Metal2 bus of each net on each track of a group, stretched to the net's trunks."""
+def buses(group, trunks, split=()):
+    """Metal2 bus of each net on each track of a group, stretched to the net's trunks. A net in split
+    gets one bus above the devices for each run of its contacts (no gap over 10 um), each joined to
+    its nearest trunks, so that it leaves the stretch between runs to other nets."""
     for net, pts in group.points.items():
         for y in sorted({py for _, py in pts}):
-            xs = [px for px, py in pts if py == y] + trunks.get(net, [])
-            h = 0.15 if max(xs) - min(xs) > 0.3 else 0.26   # a lone via's bus: M2.d
-            box(top, "Metal2", min(xs) - 0.145, y - h, max(xs) + 0.145, y + h)
-            for o in M2_BUSES:
-                if o[3] != net and abs(o[0] - y) < 0.5 and o[1] < max(xs) + 0.5 and min(xs) < o[2] + 0.5:
-                    raise SystemExit(f"{group.name}: Metal2 buses {net} and {o[3]} clash at y = {y:.2f}")
-            M2_BUSES.append((y, min(xs) - 0.145, max(xs) + 0.145, net))
+            xs = sorted(px for px, py in pts if py == y)
+            runs = [[xs[0]]]
+            for x in xs[1:]:
+                if net in split and y == group.tracks[net] and x - runs[-1][-1] > 10.0:
+                    runs.append([x])
+                else:
+                    runs[-1].append(x)
+            joined = [False] * len(runs)
+            for t in trunks.get(net, []):
+                k = min(range(len(runs)), key=lambda i: max(min(runs[i]) - t, t - max(runs[i]), 0))
+                runs[k].append(t)
+                joined[k] = True
+            if len(runs) > 1 and not all(joined):
+                raise SystemExit(f"{group.name}: a run of {net}'s bus at y = {y:.2f} meets no trunk")
+            for xs in runs:
+                h = 0.15 if max(xs) - min(xs) > 0.3 else 0.26   # a lone via's bus: M2.d
+                box(top, "Metal2", min(xs) - 0.145, y - h, max(xs) + 0.145, y + h)
+                for o in M2_BUSES:
+                    if o[3] != net and abs(o[0] - y) < 0.5 and o[1] < max(xs) + 0.5 and min(xs) < o[2] + 0.5:
+                        raise SystemExit(f"{group.name}: Metal2 buses {net} and {o[3]} clash at y = {y:.2f}")
+                M2_BUSES.append((y, min(xs) - 0.145, max(xs) + 0.145, net))
 
 
 def free(net, x, ys):
-    return all(o[3] == net or abs(o[0] - x) >= 0.65 or o[1] >= max(ys) + 0.5 or min(ys) >= o[2] + 0.5
-               for o in M3_TRUNKS)
+    """No other trunk within reach; one of the same net only on the same x, so that no two of its via
+    stacks overlap in part."""
+    return all((o[3] == net and abs(o[0] - x) < 0.001) or abs(o[0] - x) >= 0.65 or o[1] >= max(ys) + 0.5
+               or min(ys) >= o[2] + 0.5 for o in M3_TRUNKS)
 
 
 def trunk(net, x, ys, vias):
@@ -309,12 +352,12 @@ mirror = Group("mirror", "nmosHV", "VSS", [m_unit + ("VSS",) * 3] + [m_unit + ("
                + [m_unit + ("VSS",) * 3],
                "X D3 | N1D | N1", "N1D | N1")
 
-# MUR, a sliver of MP8, between MP8's two fingers: MP9 MP8 MUR MP8 MP9
+# MUR, a sliver of MP8 at its L, between MP8's two fingers: MP9 MP8 MUR MP8 MP9
 p89 = mirror_pair(MP8, ("VIN", "IB_DFC", "IB_DFC"), MP9, ("VIN", "IB_DFC", "D8"))
 pvin = Group("pvin", "pmosHV", "VIN",
              mirror_pair(MPB, ("VIN", "IB_EA", "IB_EA"), MPT, ("VIN", "IB_EA", "TAIL"))
              + mirror_pair(MP6, ("VIN", "IB_SS", "IB_SS"), MP7, ("VIN", "IB_SS", "X"))
-             + p89[:2] + [MUR + ("VIN", "IB_DFC", "U")] + p89[2:]
+             + p89[:2] + [MUR + ("VIN", "IB_DFC", "U", "series")] + p89[2:]
              + mirror_pair(MP3, ("VIN", "D3", "D3"), MP4, ("VIN", "D3", "PG"))
              + [MEQ + ("N1D", "EQB_HV", "N1"), MCP + ("CMV", "CAL_HV", "VOUT")],
              "TAIL X D8 PG N1D N1 CMV | IB_EA IB_SS IB_DFC D3 VOUT | U",
@@ -328,28 +371,38 @@ nmisc = Group("nmisc", "nmosHV", "VSS",
               "PG CMV FB INA VREF INB N1 N1D | X VOUT", "X CALB_HV CAL_HV VIN EQ_HV")
 
 # the damping stage's mirrors in fingers of one size: M4 : MLS : MUS : MKD at VIN and MN4S : MN8 :
-# MLR : MKS at VSS, each stack near the middle of its row, with a dummy finger at each end. The sense
-# copies MLS and MUS in halves either side of MKD share M4's centroid; MLR's 9 fingers are odd, and 4
-# and 5 put its centroid 2 um from MN8's. The limits' small mirrors sit beside the stacks, where S, T
-# and U reach both rows; MLP-MLC at the right end of M4's row keeps M4 whole about its stack.
+# MLR : MKS at VSS, each stack in the middle of its row, with a dummy finger at each end. The push
+# limit's S is the node to keep small: MLS and MLR lie in the middle of their rows, one over the other,
+# with the small mirrors between their halves, so that S, T and P each stay within a few tens of um.
+# In M4's row two chains under G4 between M4's halves, each an MKD string, eight MLS strings and one
+# MUS finger, mirrored about MLC-MLP-MLC: all on M4's centroid, G4 at the chains' outer ends, T at
+# their inner ends. In the MN4S row two chains under D8, each an MKS string and MLR's strings, mirrored
+# about MUM, MUD and MLM-MLD-MLM; MUD and MUM, 4 um tall, stand under the row's top tracks, which start
+# above the 1 um fingers. MLR's 19 strings are odd: 10 and 9 put its centroid 0.5 um from MN8's;
+# MN4S, MN8 and MKS share one centroid. U leaves the rows: MUE-MUG sit in a ring of their own
+# by U's trunk up to its line, MUM's U goes there along the MN4S row.
+assert MUS[2] == 2 and MLS_STRINGS % 2 == 0 and MKD[2] == MKS[2]
 p_dummy = (M4[0] / M4[2], M4[1], 1) + ("VIN",) * 3
 n_dummy = (MN4S[0] / MN4S[2], MN4S[1], 1) + ("VSS",) * 3
-m4_sense = [halves(MLS, ("VIN", "G4", "S")), halves(MUS, ("VIN", "G4", "T"))]
+m4_chain = strings(MKD, 1, "G4", "VIN") + strings(MLS, MLS_STRINGS // 2, "VIN", "S")[1:] + ["T"]
+mks_chain = strings(MKS, 1, "G4", "VSS")
+m4_left, m4_right = chain(MKD, "G4", m4_chain), chain(MKD, "G4", m4_chain[::-1])
 m4_row = Group("m4_row", "pmosHV", "VIN",
-               [p_dummy, halves(M4, ("VIN", "G4", "PG"))] + m4_sense + [MKD + ("VIN", "G4", "G4", "series")]
-               + m4_sense[::-1] + [halves(M4, ("VIN", "G4", "PG"))]
-               + [halves(MLC, ("VIN", "P", "G4")), MLP + ("VIN", "P", "P"), halves(MLC, ("VIN", "P", "G4")),
-                  p_dummy],
-               "PG P | G4 | S | T", "G4 P")
+               [p_dummy, halves(M4, ("VIN", "G4", "PG")), m4_left,
+                halves(MLC, ("VIN", "P", "G4")), MLP + ("VIN", "P", "P"), halves(MLC, ("VIN", "P", "G4")),
+                m4_right, halves(M4, ("VIN", "G4", "PG")), p_dummy],
+               "PG S | T | P | G4", "G4 | P")
+n_left = chain(MLR, "D8", mks_chain + strings(MLR, (MLR_STRINGS + 1) // 2, "VSS", "S")[1:])
+n_right = chain(MLR, "D8", (mks_chain + strings(MLR, MLR_STRINGS // 2, "VSS", "S")[1:])[::-1])
 mn4s_row = Group("mn4s_row", "nmosHV", "VSS",
-                 [n_dummy, halves(MN4S, ("VSS", "D8", "PG")), halves(MN8, ("VSS", "D8", "D8")),
-                  part(MLR, 4, ("VSS", "D8", "S"))]
-                 + [halves(MUG, ("VSS", "U", "G4")), MUE + ("VSS", "U", "U"), halves(MUG, ("VSS", "U", "G4")),
-                    MUD + ("VSS", "T", "T"), MUM + ("VSS", "T", "U"), MKS + ("G4", "D8", "VSS", "series")]
+                 [n_dummy, halves(MN4S, ("VSS", "D8", "PG")), halves(MN8, ("VSS", "D8", "D8")), n_left,
+                  MUM + ("VSS", "T", "U"), MUD + ("VSS", "T", "T")]
                  + mirror_pair(MLD, ("VSS", "S", "S"), MLM, ("VSS", "S", "P"))
-                 + [part(MLR, 5, ("VSS", "D8", "S")), halves(MN8, ("VSS", "D8", "D8")),
-                    halves(MN4S, ("VSS", "D8", "PG")), n_dummy],
-                 "PG | G4 | D8 | S | U P | T", "D8 | S T U")
+                 + [n_right, halves(MN8, ("VSS", "D8", "D8")), halves(MN4S, ("VSS", "D8", "PG")), n_dummy],
+                 "PG S | T P G4 | D8 | U", "D8 | S T", floor=MN4S[0] / MN4S[2])
+ret = Group("ret", "nmosHV", "VSS",
+            [halves(MUG, ("VSS", "U", "G4")), MUE + ("VSS", "U", "U"), halves(MUG, ("VSS", "U", "G4"))],
+            "G4 | U", "U")
 
 # --- Floorplan ---------------------------------------------------------------------------------
 # the two rows centred on one axis; between an ntap and a ptap ring the well's 0.7 um and NW.f1's 0.62
@@ -362,7 +415,8 @@ nmisc.place(1.0, base)
 # column 2 starts past the wider ring of column 1, both wells (0.7 um beyond a ring) and NW.b1 (1.8 um)
 col1 = 1.0 + max(g.ring[2] - g.ring[0] for g in (nmisc, pvin)) + 0.7 + 2.0 + 0.7
 mirror.place(col1, base)
-band = max(nmisc.ring[3], mirror.ring[3]) + 1.0
+ret.place(mirror.ring[2] + 1.0, base)
+band = max(nmisc.ring[3], mirror.ring[3], ret.ring[3]) + 1.0
 LINE_Y = {net: round(band + 0.5 + 0.9 * i, 2) for i, net in enumerate(LINES)}
 upper = band + 0.9 * len(LINES) + 1.0
 pvin.place(1.0, upper)
@@ -390,31 +444,37 @@ for g in groups:
             line_x.setdefault(net, []).append(x)
     buses(g, trunks)
 
-# the rows: PG joined over each half of M4, G4 over the stacks, D8 at the left half of MN8; the
-# limits' S, T and P across both rows at their small mirrors, U from its gate to its drains at MUE;
-# PG, D8, VIN and U (from MUR) up to their lines in a column between the upper groups and Cm1
-gap_x = max(pair.ring[2], mirror.ring[2]) + 0.7 + 1.0
+# the rows: PG joined over each half of M4, G4 from the left end of M4's chains, D8 at the right half
+# of MN8; the limits' S, T and P across both rows at their small mirrors in the middle, U from MUM
+# along the MN4S row to MUE-MUG; PG, D8, VIN and U (from MUR) up to their lines in a column between
+# the upper groups and Cm1, and G4 up to MUG beside them
+gap_x = max(pair.ring[2], mirror.ring[2], ret.ring[2]) + 0.7 + 1.0
 p, n = m4_row, mn4s_row
-pg = [trunk("PG", x, [p.tracks["PG"], n.tracks["PG"]], ["Metal2"] * 2)
+pg = [trunk("PG", x, [p.tracks["PG"], n.tracks["PG"], n.bars[1]], ["Metal2"] * 2 + ["Metal4"])
       for x in p.gates_of(halves(M4, ("VIN", "G4", "PG")))]
-g4 = trunk("G4", p.gates_of(MKD + ("VIN", "G4", "G4", "series"))[0],
-           [p.gate_tracks["G4"], p.tracks["G4"], n.tracks["G4"]], ["Metal2"] * 3)
-limit = {net: [trunk_near(net, g.at(net, g.gate_tracks[net]), ys, ["Metal2"] * 3)]
-         for net, g, ys in (("S", n, [p.tracks["S"], n.gate_tracks["S"], n.tracks["S"]]),
-                            ("T", n, [p.tracks["T"], n.gate_tracks["T"], n.tracks["T"]]),
-                            ("P", p, [p.gate_tracks["P"], p.tracks["P"], n.tracks["P"]]))}
-p_trunks = {"PG": pg, "G4": [g4], **limit}
+box(top, "Metal4", pg[0] - 0.3, n.bars[1] - 0.2, pg[1] + 0.3, n.bars[1] + 0.2)   # the halves joined
+g4 = [trunk("G4", x, [p.gate_tracks["G4"], p.tracks["G4"], n.tracks["G4"]], ["Metal2"] * 3)
+      for x in (min(p.at("G4", p.tracks["G4"])), max(p.at("G4", p.tracks["G4"])))]
+limit = {"S": [trunk_near("S", n.at("S", n.gate_tracks["S"]),
+                          [p.tracks["S"], n.gate_tracks["S"], n.tracks["S"]], ["Metal2"] * 3)],
+         "T": [trunk("T", n.gates_of(MUD + ("VSS", "T", "T"))[0],
+                     [p.tracks["T"], n.gate_tracks["T"], n.tracks["T"]], ["Metal2"] * 3)],
+         "P": [trunk_near("P", n.at("P", n.tracks["P"]),
+                          [p.gate_tracks["P"], p.tracks["P"], n.tracks["P"]], ["Metal2"] * 3)]}
+u = trunk("U", gap_x + 2.8, [n.tracks["U"], ret.gate_tracks["U"], ret.tracks["U"], LINE_Y["U"]],
+          ["Metal2"] * 3 + ["Metal4"])
+g4_ret = trunk("G4", gap_x + 2.1, [n.tracks["G4"], ret.tracks["G4"]], ["Metal2"] * 2)
+p_trunks = {"PG": pg, "G4": g4, **limit}
 n_trunks = {"PG": pg + [trunk("PG", gap_x, [n.tracks["PG"], LINE_Y["PG"]], ["Metal2", "Metal4"])],
-            "G4": [g4], **limit,
-            "D8": [trunk("D8", n.gates_of(halves(MN8, ("VSS", "D8", "D8")))[0],
-                         [n.gate_tracks["D8"], n.tracks["D8"]], ["Metal2"] * 2),
-                   trunk("D8", gap_x + 0.7, [n.gate_tracks["D8"], LINE_Y["D8"]], ["Metal2", "Metal4"])],
-            "U": [trunk_near("U", n.at("U", n.gate_tracks["U"]), [n.gate_tracks["U"], n.tracks["U"]],
-                             ["Metal2"] * 2),
-                  trunk("U", gap_x + 2.1, [n.gate_tracks["U"], LINE_Y["U"]], ["Metal2", "Metal4"])]}
+            "G4": g4 + [g4_ret], **limit, "U": [u],
+            "D8": [trunk("D8", x, [n.gate_tracks["D8"], n.tracks["D8"]], ["Metal2"] * 2)
+                   for x in n.gates_of(halves(MN8, ("VSS", "D8", "D8")))]
+                  + [trunk("D8", gap_x + 0.7, [n.gate_tracks["D8"], LINE_Y["D8"]], ["Metal2", "Metal4"])]}
 trunk("VIN", gap_x + 1.4, [p.bars[1], LINE_Y["VIN"]], ["Metal1", "Metal4"])
-for i, net in enumerate(("PG", "D8", "VIN", "U")):
+buses(ret, {"U": [u], "G4": [g4_ret]})
+for i, net in enumerate(("PG", "D8", "VIN")):
     line_x[net].append(gap_x + 0.7 * i)
+line_x["U"].append(u)
 
 # Cm1 right of the column, Cm2 right of Cm1, both just above the MN4S row
 cap_y = n.ring[3] + 1.5
@@ -434,24 +494,25 @@ via(top, cmv_x, LINE_Y["CMV"], "Metal4", "TopMetal1")
 line_x["N1"].append(n1_x), line_x["CMV"].append(cmv_x)
 
 # Cm2: down onto the MN4S row's buses, the top plate (PG) on TopMetal1, the bottom plate (G4) on Metal5
-pg2_x, g42_x = cm2_x + 4.0, cm2_x + CM2[0] - 4.0
+pg2_x, g42_x = cm2_x + CM2[0] - 4.0, g4[1]   # both right of S, G4 on its trunk from M4's row
+assert cm2_x + 2.0 < g42_x < pg2_x - 3.0
 box(top, "TopMetal1", pg2_x - 1.0, n.tracks["PG"], pg2_x + 1.0, cap_y + 1.0)
 via(top, pg2_x, n.tracks["PG"], "Metal2", "TopMetal1")
 box(top, "Metal5", g42_x - 1.0, n.tracks["G4"] - 0.4, g42_x + 1.0, cap_y)
 via(top, g42_x, n.tracks["G4"], "Metal2", "Metal5")
 n_trunks["PG"].append(pg2_x), n_trunks["G4"].append(g42_x)
-buses(p, p_trunks)
-buses(n, n_trunks)
+buses(p, p_trunks, split=("PG",))
+buses(n, n_trunks, split=("PG", "G4", "D8"))
 
 for net, xs in line_x.items():
     y = LINE_Y[net]
     box(top, "Metal4", min(xs) - 0.3, y - 0.2, max(xs) + 0.3, y + 0.2)
 
 # the VSS rings joined on Metal1, and one thick-oxide marker over every transistor
-for g in (nmisc, mirror):
+for g in (nmisc, mirror, ret):
     for x in (g.bars[2], g.bars[3]):
         box(top, "Metal1", x - 0.3, n.bars[1], x + 0.3, g.bars[0])
-right = max(g.ring[2] for g in groups + [p, n])
+right = max(g.ring[2] for g in groups + [ret, p, n])
 box(top, "ThickGateOx", 0.0, p.ring[1] - 1.4, right + 1.4, max(pvin.ring[3], pair.ring[3]) + 1.4)
 
 # --- Ports: on a Metal4 line, else a Metal3 trunk, else a Metal2 bus --------------------------

@@ -92,6 +92,9 @@ module zamreg_model(vin, vss, vref, vout);
     parameter real qhi   = 0.22e-12 from (0:inf); // C, S's charge to MLD's threshold, as M4's excess brings it
     parameter real uhi   = 0.072  from (0:inf);  // S's clamps and MLD's onset, in units of S's swing
     parameter real tauhi = 3.8e-9 from (0:inf);  // s, P's lag
+    // S's and U's own conductance, MLS's and MLR's (MUM's and MUR's) output conductance at its least: with
+    // none, S mid-swing between its clamps is a node of no conductance, and ngspice found no operating point
+    parameter real gnode = 1e-9   from [0:inf);  // A per unit of swing
     // return limit: MUS (1/64 of M4) against MUR, the shortfall mirrored 8 times (MUE-MUG) out of G4 to
     // VSS; at rest g4lo w4lo ln(1 + exp((i4lo - i4) / w4lo)). It acts once U has risen from VSS to MUE's
     // threshold, as S does, charged by M4's shortfall below i4lo and discharged by MUM as M4 comes back
@@ -217,6 +220,7 @@ module zamreg_model(vin, vss, vref, vout);
         over = w4hi * softplus((i4 - i4hi) / w4hi);
         I(s, vss) <+ qhi * ddt(V(s, vss)) - over * (1.0 - conducting(V(s, vss), uhi))
                      + (over - (i4 - i4hi)) * saturating(V(s, vss), uhi);
+        I(s, vss) <+ gnode * V(s, vss);
         I(p, vss) <+ V(p, vss) - conducting(V(s, vss), uhi) + tauhi * ddt(V(p, vss));
         I(vin, g4) <+ g4hi * over * V(p, vss);
         // return: U charged by M4's current below i4lo (under) until MUE conducts, pulled back by MUM once
@@ -224,6 +228,7 @@ module zamreg_model(vin, vss, vref, vout);
         under = w4lo * softplus((i4lo - i4) / w4lo);
         I(u, vss) <+ qlo * ddt(V(u, vss)) - under * (1.0 - conducting(V(u, vss), ulo))
                      + (under - (i4lo - i4)) * saturating(V(u, vss), ulo);
+        I(u, vss) <+ gnode * V(u, vss);
         I(g4, vss) <+ g4lo * under * conducting(V(u, vss), ulo);
 
         // pass device and its capacitances

@@ -406,8 +406,9 @@ class BenchPieces(unittest.TestCase):
         block = text[text.index("    params = {"):]
         block = block[:block.index("    }\n")]
         written = set(re.findall(r'"(\w+)":', block))
-        # the two widths of the outputs' headroom are the model's own, not fitted
-        self.assertEqual(written, declared - {"vsat", "vdsat"})
+        # the two widths of the outputs' headroom and the limits' sense-node conductance are the model's own,
+        # not fitted
+        self.assertEqual(written, declared - {"vsat", "vdsat", "gnode"})
 
 
 class Window(unittest.TestCase):

@@ -15,15 +15,17 @@ these cells and carries a 1 ms record of logic switching noise on the rail; the 
 self-checking bench and reset test in Icarus and goes through the kit's stock OpenROAD flow; doc/datasheet.md
 is built from the last sign-off run by `make datasheet`. The pass-gate drive meets the phase margin at both
 loop breaks, the load step, the start-up and the output after calibration at every corner; a push limit and a
-return limit in the damping stage bound its large-signal current. One mismatch sample falls into a limit
-cycle after a fast release to 50 uA, and the rail's fast edges still reach the output (see signoff/pending).
+return limit in the damping stage bound its large-signal current, their thresholds drawn large enough to hold
+over mismatch. The rail's fast edges still reach the output, and at one crossing of process and passives
+outside the locked corners (slow transistors, fast passives, -40 C) the output cycles after the calibration's
+release at 50 uA (see signoff/pending).
 
 ## Block diagram
 
 ```
                          Cm1 4 pF (cut at its VOUT plate while calibrating)
                +-------------------------||-----------------------------------+
-               |                                                 Cp 4.5 pF    |
+               |                                                 Cp 5.4 pF    |
  VREF 0.4 V -->+ cal mux --> EA --N1--> second stage --PG--> pass PMOS -------+--> VOUT
  FB ---------->+            | ^ N1D     class AB:       |    4000/0.45        |
                ^            | |         push MP4 x2,    |                     |
@@ -56,37 +58,36 @@ cycle after a fast release to 50 uA, and the rail's fast edges still reach the o
 
 ## Results
 
-All figures are from `signoff run signoff/zamreg.toml -j 8` and `signoff run signoff/core.toml` on the working
-tree of commit 098f62a's sources, taken from those runs' spec/table.md; `.ci/run` on a clean clone of b336308
-gave the same table in every row (signoff/README.md); doc/datasheet.md holds the same
-run's figures with minimum, typical and maximum, and its plots. **Extracted** means the core ran as its Magic
+All figures are from `signoff run signoff/zamreg.toml -j 8` and `signoff run signoff/core.toml` in `.ci/run`
+on a clean clone (signoff/README.md names the commit), taken from those runs' spec/table.md; doc/datasheet.md
+holds the same run's figures with minimum, typical and maximum, and its plots. **Extracted** means the core ran as its Magic
 extraction (capacitance only) from the drawn layout, with the other blocks as schematics. Worst value over the
 corners tt (1.65 V, 27 C), ss_cold (1.5 V, -40 C) and ff_hot (1.8 V, 105 C), and over the fixed-seed mismatch
 samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1977 V | tt | met, extracted |
+| Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1978 V | tt | met, extracted |
 | Output after enable and trim, 10 mA, every corner | 1.182 to 1.218 V | 1.1977 V | ss_cold | met, extracted |
-| Lowest output after trim, 50 uA to 20 mA, 8 samples | at least 1.182 V | 1.1909 V | ss_cold sample 6 | met, extracted |
-| Highest output after trim, 50 uA to 20 mA, 8 samples | at most 1.218 V | 1.3616 V (1.2011 V in every other sample) | tt sample 6 | **missed**, extracted (a limit cycle after the 20 mA to 50 uA return) |
-| Input-referred offset after trim, 16 samples | at most 2 mV | 0.76 mV | tt sample 3 | met, extracted |
-| Offset before trim, mid-scale code (printed) | none | 6.43 mV | tt, 16 samples | measured, extracted |
-| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.4 deg (pass gate) | ff_hot, 50 uA, 100 pF | met, extracted |
-| Supply rejection at DC, 10 mA | at least 50 dB | 66.8 dB | ff_hot | met, extracted |
-| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 37.5 dB | ss_cold | met, extracted |
-| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.8 dB | ss_cold | missed, extracted |
-| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 72.1 mV (53.1 mV at tt) | ss_cold | met, extracted |
-| Start-up from enable to within 1 %, calibration included | at most 20 us | 11.4 us | ss_cold, 20 mA | met, extracted |
+| Lowest output after trim, 50 uA to 20 mA, 8 samples a corner | at least 1.182 V | 1.1957 V | ss_cold sample 4 | met, extracted |
+| Highest output after trim, 50 uA to 20 mA, 8 samples a corner | at most 1.218 V | 1.2016 V | ss_cold sample 6 | met, extracted |
+| Input-referred offset after trim, 16 samples | at most 2 mV | 0.70 mV | tt sample 7 | met, extracted |
+| Offset before trim, mid-scale code (printed) | none | 8.93 mV | tt, 16 samples | measured, extracted |
+| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.0 deg (pass gate) | ff_hot, 50 uA, 100 pF | met, extracted |
+| Supply rejection at DC, 10 mA | at least 50 dB | 66.3 dB | ff_hot | met, extracted |
+| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 37.7 dB | ss_cold | met, extracted |
+| Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.9 dB | ss_cold | missed, extracted |
+| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 67.7 mV (52.4 mV at tt) | ss_cold | met, extracted |
+| Start-up from enable to within 1 %, calibration included | at most 20 us | 11.1 us | ss_cold, 20 mA | met, extracted |
 | Bias start-up to within 5 % | at most 3 us | 1.01 us | ss_cold | met, extracted |
 | Quiescent current, clock stopped | at most 130 uA | 119.6 uA | tt | met, extracted |
-| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 67.5 dB | ss_cold, 20 mA | met, extracted |
-| Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 266 x 78 um | | SIGNOFF PASS |
-| Model's load-step undershoot against the transistors' (58.4 against 53.8 mV) | at most 20 % | 8.7 % | tt | met, model against extracted |
-| Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1979 V | tt | met, model |
-| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 37.8 mV | tt | **missed**, model |
-| Transistors on the record's worst 20 us (own row line_window_transistors; model 36.2 mV) | at most 18 mV | 31.9 mV | tt | **missed**, extracted |
-| Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.015 % | ff_hot | met, extracted |
+| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 67.6 dB | ss_cold, 20 mA | met, extracted |
+| Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 320 x 78 um | | SIGNOFF PASS |
+| Model's load-step undershoot against the transistors' (57.1 against 52.9 mV) | at most 20 % | 7.9 % | tt | met, model against extracted |
+| Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1980 V | tt | met, model |
+| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 37.4 mV | tt | **missed**, model |
+| Transistors on the record's worst 20 us (own row line_window_transistors; model 35.7 mV) | at most 18 mV | 31.7 mV | tt | **missed**, extracted |
+| Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.024 % | tt | met, extracted |
 | Calibration logic's own bench: failed checks | 0 | 0 | Icarus | met, RTL |
 | Reset test: unknown outputs after reset | 0 | 0 | Icarus | met, RTL |
 | Stock flow: routing DRC, antenna and unrouted nets | 0 | 0 | ihp-sg13g2 | met, flow |
@@ -94,20 +95,24 @@ samples where the row has them.
 | Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.095 ns | fast | met, flow |
 
 The pass-gate drive follows the revised plan: the damping stage is a PMOS from the rail with Cm2 to its gate,
-which is held by a series stack of six of its own fingers (1/768), its quiescent current is taken from the pass
+which is held by two strings of twelve of its own fingers (1/768), its quiescent current is taken from the pass
 gate by a replica sink, and the second stage is class AB (pull mirrored 3 times, 30 uA at most). Below its
 corner (near 20 kHz) the damping stage would act as a Miller capacitance of about 3 nF on the pass gate and
 push several times its quiescent current against every fast fall; a push limit (a sense copy of M4 against a
 fixed sink, the excess fed back into its gate) holds M4 near 1.2 to 1.3 times its current, and a return limit
 pulls the gate back once M4 falls below about 0.6 times, so the diode only sets the small-signal corner. The
-relay-like slew boost of the first redesign is removed. Small-signal: 46.4 deg or more at the pass-gate break,
-the pass-gate floor 13.0 deg or more, supply rejection at 100 kHz 37.5 dB. Large-signal: the 1 to 10 mA step
-dips 72.1 mV at ss_cold (926 mV before the limits), start-up takes 11.4 us, and every load release settles within
-0.015 %. What is not met: in one of eight mismatch samples at tt the trim bench's 20 mA to 50 uA return with a
-0.5 us edge ends in a sustained 0.6 MHz cycle (vout_high 1.3616 V), the push limit being half on at rest in that
-sample; below the 50 uA minimum load the loop relaxes after the calibration's release (10 uA and less, 100 pF);
-and the rail's 50 ns edges reach the output (rail dip rows, psr_1m). doc/design-notes.md records the attempts
-and doc/design_review.rst the review's findings D1 to D11 with what was built for each.
+devices that set the two thresholds are drawn in strings of 4 to 16 times their former area, which holds the
+onsets to 1.11 to 1.45 and 0.46 to 0.78 times M4's current at rest over mismatch (it was 1.04 to 1.40 and 0.40 to
+0.98), and ended the limit cycle that one mismatch sample fell into after a fast release to 50 uA.
+Small-signal: 46.0 deg or more at the pass-gate break, the pass-gate floor 13.3 deg or more, supply rejection at
+100 kHz 37.7 dB, and the output impedance's peak 0.93 of the output capacitance's reactance or less at every
+point. Large-signal: the 1 to 10 mA step dips 67.7 mV at ss_cold, start-up takes 11.1 us, and every load release
+settles within 0.024 %. What is not met: the rail's 50 ns edges reach the output (rail dip rows, psr_1m, the
+line record); at the crossing ss_cold_bcs of `make crossings` (slow transistors with fast passives, -40 C,
+1.5 V, outside the three locked corners) the output runs a sustained 1.6 us cycle between 0.82 and 1.50 V after
+the calibration's release at 50 uA, which the cells before this change did too; and below the 50 uA minimum
+load the loop relaxed after the calibration's release before this change (not rerun). doc/design-notes.md
+records the attempts and doc/design_review.rst the review's findings D1 to D11 with what was built for each.
 
 ![load step, transistors and model](doc/datasheet_lstep.png)
 
@@ -115,21 +120,20 @@ The 1 to 10 mA load step of the transistors and the fitted model at tt, from the
 doc/datasheet.md (its header names it).
 
 The model, with both limits and their delays in its equations, follows the transistors on the load step within
-8.7 % at tt. Through the 1 ms record of logic switching noise on the rail the model's output moves 37.8 mV, and
-the transistors on the record's worst 20 us move 31.9 mV (the model 36.2 mV on the same window): the rail's
-rings at the clock's edges reach the output, as the supply rejection at 1 MHz (10.8 dB) shows. The planted faults are caught: the pair's polarity
+7.9 % at tt. Through the 1 ms record of logic switching noise on the rail the model's output moves 37.4 mV, and
+the transistors on the record's worst 20 us move 31.7 mV (the model 35.7 mV on the same window): the rail's
+rings at the clock's edges reach the output, as the supply rejection at 1 MHz (10.9 dB) shows. The planted faults are caught: the pair's polarity
 (regulate), the divider's middle unit at half length (through the model's fit, row model_output), the logic's
 decision read in the strobe clock (its own bench), and a dropped via under Cm2's plate in the core's layout
 (LVS).
 
 The project's own rows are in the same run's table. Missed and listed besides the above: rail_dip_output_low
-and _high (1.1486 and 1.2547 V at ss_cold during a 100 mV rail dip with 50 ns edges; the code is kept), and
-output_impedance_q at two points (tt, 50 uA) where ngspice found no operating point. The core's own
+and _high (1.1491 and 1.2548 V at ss_cold during a 100 mV rail dip with 50 ns edges; the code is kept). The core's own
 configuration (signoff/core.toml) gives SIGNOFF PASS. The verdict of the zamreg run is SIGNOFF OPEN: everything
 that failed is on signoff/pending. Only SIGNOFF PASS is signed off.
 
-make crossings and make drift (outside CI) were last run on the earlier pass-gate drive; doc/crossings.md
-records them and is not rerun on the present cells.
+make crossings and make drift (outside CI) ran on the present cells (doc/crossings.md): every row is met at
+the four crossings but startup at ss_cold_bcs (28.75 us, the cycle above), and the trim holds from -40 to 105 C.
 
 ![core layout](doc/core_layout.png)
 

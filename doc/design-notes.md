@@ -226,6 +226,84 @@ pass device turns on hard. A return limit four times stronger (MUG 32 fingers) b
 0.5 us but leaves the cycle as it is. At 25 uA it settles in 10.6 us at ss_cold. The circuit before this
 change settled at 1.2 uA in 20.5 us. Not changed: outside the specified range, stated in the datasheet.
 
+## The limits' thresholds against mismatch
+
+The limit cycle of tt sample 6 above came with the push limit half on at rest. The limits compare copies of
+M4's current with fixed references, so their onsets, as multiples of M4's current at rest, move with the
+mismatch of M4 against its diode, of the sense copies against M4, and of the references against MN8 and
+MP8, all of them 1 to 8 um2 devices in weak or moderate inversion. Figures in this section are from a
+scratch deck of the damping stage alone (cells/dfc.spice with 0 V sources in the drains of M4, MN4S, MLC
+and MUG, PG held at 1.0 V, 5 uA into IB_DFC, a current swept out of G4 from -3 to +3 uA in 2 nA steps; 48
+seeds of the kit's mismatch models at each corner; onset where MLC or MUG carries 0.05 uA), not committed:
+a run of the whole regulator with mismatch is the trim bench.
+
+**Attempt 1 on vout_high: the devices that set the onsets made larger.** With the cells as they were the
+push limit's onset spread from 1.04 to 1.40 times M4's current at rest over 48 tt seeds (sigma 0.09; at
+ss_cold sigma 0.13, lowest 1.06), and the return limit's from 0.42 to 0.96 (sigma 0.13; ss_cold 0.40 to
+0.98), so in some samples one limit sat at the edge of acting with M4 at rest. What each change did at tt
+(sigma of the push onset / of the return onset):
+- MLS 16 strings of two and MLR 18 strings of two (4 times the area), MUS, MUR and MUD/MUM 16 times: 0.079 /
+  0.046. The push onset hardly moved, so it was not set by MLS and MLR.
+- G4's diode and its sink as two strings of twelve (4 times the area of one string of six), alone: 0.069 /
+  0.123; with MUD and MUM 4u/4u: 0.070 / 0.054; with MUR a string of four 4u/1u too: 0.070 / 0.045. The
+  return onset is set by MUD-MUM and MUR; a larger MUS (4 strings of two) gave 0.042 and was not taken.
+- All of it, with MLS and MLR in strings of two: 0.046 / 0.046 at tt, 0.062 / 0.061 at ss_cold, 0.034 /
+  0.036 at ff_hot. MLR of 18 strings put the push onset's mean at 1.15, 1.20 and 1.12 (tt, ss_cold, ff_hot)
+  with lowest samples 1.07, 1.09 and 1.06; 19 strings, 1.21, 1.26 and 1.18, lowest 1.12, 1.14 and 1.11.
+  Kept: 19 strings (onset 1.19 times MLS's share nominally), return onset 0.56 at tt, highest 0.69.
+
+After the change (core redrawn, extracted; `signoff sim signoff/zamreg.toml lstep loop trim release -j 8`),
+the trim bench's 24 samples read 1.1963 to 1.2016 V, all within the tight limits; its samples are not the
+earlier run's, since the extraction's devices changed.
+
+**The strings' wiring slowed the push limit.** In the first drawing of the strings, S, the node where MLS
+meets MLR, carried 47 fF of wiring (22 fF before), and the load step at ss_cold dipped 84.3 mV (limit 80;
+schematic 61.3 mV, and 59.2 with the cells before). S must rise by about 0.4 V on the excess current before
+MLD conducts, so its capacitance is the limit's delay: the same extraction with the wiring capacitors of S,
+T, U and P removed dipped 56.8 mV, and with those of G4 and D8 removed 77.1 mV. The core was drawn again
+with S short: MLR's strings directly under MLS's, MLD and MLM between them, the return limit's output
+mirror MUE-MUG in a ring of its own beside the mirror group; wiring on S 18.9 fF, T 10.2, U 34.7, P 7.4
+(T's 4u/4u MUD and MUM bring about 5 fF of it). The block is 320.2 by 77.6 um. The load step at ss_cold
+then dipped 67.7 mV, extracted (72.1 mV before the change; `signoff sim signoff/zamreg.toml lstep loop zout
+psr -j 8`).
+
+## A cycle at a crossing
+
+`make crossings` (doc/crossings.md) found startup missed at ss_cold_bcs (ss transistors with bcs rppd and
+MIM, -40 C, 1.5 V): 28.75 us against 20 us, core extracted. From the calibration's release at about 9 us to
+the end of the run at 30 us, VOUT runs a sustained sawtooth of about 1.6 us between 0.82 and 1.50 V at 50 uA
+into 100 pF: a fast rise, then a straight fall at the load's 0.5 V/us, so the pass device is off for most
+of each cycle and then on hard. The three locked corners settle, and the loop at this crossing keeps 48.5 deg
+or more in small signal: the cycle is large-signal. The committed cells before the limits' strings do the
+same on the schematic (28.54 us, `signoff sim mk/crossings.toml startup --corner ss_cold_bcs --schematic --at
+iload=5e-05` in a worktree of that commit). Attempts on the schematic at this crossing, in worktrees with
+one change each:
+1. the return limit's output mirror 4 times stronger (MUG 32 fingers): 28.65 us;
+2. the second stage's push mirror 1:3 in place of 1:2 (MP4 15u, 3 fingers): 28.73 us;
+3. the replica sink at 7/8 of M4's replica current (MN4S 112 fingers): 28.74 us.
+None changes the cycle. Not fixed; listed (crossing-ss_cold_bcs-startup-cycle).
+
+## Rejection above 1 MHz
+
+psr_1m (stretch), the rail dip rows and the line record's rows share one cause: above the loop's unity-gain
+frequency (0.55 to 0.9 MHz at the FB break) the rail's fast edges reach VOUT. Figures from `build/dev`
+runs of benches/psr.spice on the schematic at ss_cold, 10 mA, 100 pF, with PG, N1 and G4 printed at 1 MHz.
+At 1 MHz VOUT moves by 0.28 of the rail (11.0 dB), leading it by 79 deg; PG follows the rail to within 4.7 %
+(26.6 dB), G4 to 3.8 %. The pass device's gate therefore sees little of the ripple, and what reaches VOUT
+is in quadrature with the rail: current through capacitances from nodes that follow the rail (the pass
+device's drain to its well, Cgd and Cp from PG) into the output's impedance.
+- Attempt 1, a capacitor from PG to VIN so that PG follows the rail more closely (cap_cmim 20, 35 and 50 um,
+  up to about 4 pF): 10.99, 10.96 and 10.92 dB; PG's tracking unchanged at 26.6 dB.
+- Attempt 2, a pass device of lower output conductance (L 0.6 um with W 5300 um; L 0.8 um with W 7000 um):
+  11.01 and 10.92 dB at 1 MHz (38.4 and 39.3 dB at 100 kHz against 37.1).
+- Attempt 3, Cp, the capacitor from PG to VOUT, cut from 60 to 1 um: 13.8 dB; raised to 80 um: 9.0 dB. Cp is
+  what holds the pass-gate floor at 50 uA, 100 pF, so it stays.
+None moves the rejection at 1 MHz by the 9 dB that psr_1m needs, and the rail dip (50 ns edges) and the
+line record's edges sit higher still. What is left is loop gain above 1 MHz, which the cap-less loop's
+breaks do not give (design review D10), or less capacitance from the rail to VOUT than the pass device's
+own. The rail dip and line rows were not rerun for these attempts, since their cause, the rejection at 1
+MHz and above, did not move.
+
 ## Trim
 
 **The trim step was 2.3 mV, not 1 mV.** The DAC unit was sized from the weak-inversion gm of the pair
@@ -413,6 +491,17 @@ points did not; 100 ns with the supplies ramped over 20 us converged at every po
 36.4 uA (schematic 36.9). Kept: `optran 1 1 1 100n 60u 20u`. Why the transient from a supply switched on at
 once diverges is not found.
 
+**After the strings were drawn the fallback stopped again at tt, and 50 ns steps reach every point.** With
+the core redrawn for the strings of the section on the limits' thresholds, loop at tt, 1 mA, 0 and 100 pF
+stopped with 'Transient op failed, timestep too small', every node NaN (`optran 1 1 1 100n 60u 20u`). On
+that deck at tt, 1 mA, 0 pF: 100 ns steps without a ramp, and 100 ns with the supplies ramped over 40 us in
+80 us, stopped the same way; 50 ns steps with the 20 us ramp converged, and gave the same trim sample (tt
+sample 1: 1.19881 V) as 100 ns in about the same time (153 s alone). With the core drawn again (S short),
+`signoff sim signoff/zamreg.toml lstep loop zout psr -j 8` with 50 ns steps gave every point of the four
+benches at the three corners, output_impedance_q at tt, 50 uA among them (missing since the limits were
+added); 12 of the 45 runs still came through the fallback (loop and zout at ss_cold, 50 uA and 1 mA, and at
+tt, 20 mA). Kept: `optran 1 1 1 50n 60u 20u`. As before, this is a setting found by trial.
+
 ## The model
 
 model/zamreg.va is fitted at every run of the model bench (tools/zamreg_model.py fit) to block simulations
@@ -471,3 +560,18 @@ not allow today. The row stays in signoff/pending with its figure.
 as a breakpoint; 50 us took 5.5 s, so the whole would have scaled far worse than linearly. Fix: XSPICE's
 filesource reads the same points with steps of at most 0.5 ns (the record's spacing inside a burst), and the
 whole record runs in about 25 s.
+
+**With the limits' devices in strings the model found no operating point.** The fit of the push limit's onset
+came out sharper than before (width 0.20 uA against 0.57 uA, 0.56 % of M4's rest current at tt), and the
+model on the locked load step stopped with 'singular matrix' at its nodes S and P and then 'timestep too
+small' (`signoff run signoff/zamreg.toml -j 8`, model bench). Between its two clamps S's equation has almost
+no slope (exp(-v/u) from below and exp((v - 1)/u) from above, u 0.027), so an iterate that puts S mid-swing
+leaves the node with no conductance. Attempts, in copies of the bench's folder at tt:
+1. the fit's width set back to 0.57 uA: the load step converged (57.1 mV against the transistors' 52.9); 0.36
+   uA converged and 0.29 did not;
+2. the width floored at 1.5 % of M4's rest current in the fit: the load step converged, but model_line and
+   line_window, the same model through the line record from their own operating points, then stopped the
+   same way;
+3. a conductance of 1 nA per unit of swing on S and on U, MLS's and MLR's output conductance at its least
+   (gnode in model/zamreg.va): every deck converged with the sharp fit (load step 57.1 mV) and with the floored
+   one. Kept: 3, the fit unchanged.
