@@ -635,8 +635,11 @@ The loop has three stages with damping-factor-control compensation: a PMOS-input
 class-AB second stage and an hv PMOS pass device, with a damping stage from the rail and its capacitor (Cm2)
 at the pass gate that damp the non-dominant pole pair (its large-signal current bounded by a push limit and a
 return limit), a capacitor (Cp) across the pass device, and a Miller capacitor (Cm1) from the output to the
-amplifier. The load must be 50 uA or more: at 10 uA and less into 100 pF the loop relaxes in a 5 us cycle after
-the calibration's release.
+amplifier. The load must be 50 uA or more: at 10 uA and less into 100 pF the loop relaxed in a 5 us cycle after
+the calibration's release (seen before the limits' devices were drawn in strings; not rerun since). At slow
+transistors with fast (bcs) rppd and MIM, -40 C and 1.5 V, a pairing outside the three sign-off corners that
+`make crossings` runs, the output runs a sustained 1.6 us cycle between 0.82 and 1.50 V after the calibration's
+release at 50 uA into 100 pF (doc/crossings.md); this is not fixed.
 An rppd divider of one third feeds the output back. At enable, a small calibration logic on the SoC's 1.2 V
 supply ties both amplifier inputs to the reference and trims the amplifier's offset by a
 successive-approximation search on a 5-bit current DAC in the amplifier's load, about 1 mV a step over

@@ -281,7 +281,17 @@ one change each:
 1. the return limit's output mirror 4 times stronger (MUG 32 fingers): 28.65 us;
 2. the second stage's push mirror 1:3 in place of 1:2 (MP4 15u, 3 fingers): 28.73 us;
 3. the replica sink at 7/8 of M4's replica current (MN4S 112 fingers): 28.74 us.
-None changes the cycle. Not fixed; listed (crossing-ss_cold_bcs-startup-cycle).
+None changes the cycle. The internal nodes, saved in a scratch copy of the bench (schematic, 50 uA, 100 pF,
+12 to 15 us; VIN 1.5 V): VOUT 0.80 to 1.49 V, PG 0.76 to 1.42 V, N1 0.02 to 1.13 V, G4 0.61 to 1.17 V, and the
+limits' nodes S and U each swinging rail to rail in turn (0 to 0.79 V and 0.02 to 0.72 V). After each
+overshoot PG is thrown up, G4 follows it through Cm2 to 1.17 V and M4 turns off; the return limit (U high)
+brings G4 back over about 0.7 us while VOUT falls at the load's rate with the pass device off. Then PG falls,
+dragging G4 down through Cm2, and the push limit (S high) holds M4 at its bound, so PG comes down only at the
+pull's 30 uA less M4's excess over its replica sink; when the pass device turns on, VOUT overshoots again. The
+two limits fire in turn, as in the trim bench's sample before the strings. What is left to try: a pull-down
+that outruns M4's bounded push by more than the 30 uA
+that the pass-gate margin at ff_hot allows today, a push bound nearer M4's quiescent current at -40 C, or a
+replica sink that follows M4 off. Not fixed; listed (crossing-ss_cold_bcs-startup-cycle).
 
 ## Rejection above 1 MHz
 
