@@ -583,5 +583,6 @@ leaves the node with no conductance. Attempts, in copies of the bench's folder a
    line_window, the same model through the line record from their own operating points, then stopped the
    same way;
 3. a conductance of 1 nA per unit of swing on S and on U, MLS's and MLR's output conductance at its least
-   (gnode in model/zamreg.va): every deck converged with the sharp fit (load step 57.1 mV) and with the floored
-   one. Kept: 3, the fit unchanged.
+   (gnode in model/zamreg.va): in the copies, the load step converged with the sharp fit (57.1 mV) and the
+   line record with both fits; in `signoff sim signoff/zamreg.toml model model_line line_window --corner tt`
+   and in the clean-clone CI run, with the sharp fit, all three benches converged. Kept: 3, the fit unchanged.
