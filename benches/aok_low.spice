@@ -12,25 +12,29 @@ RVIN3 vin vin_shift 1
 * fast rail: 0 to {vdd} in 10 us and back
 VFAST vin_fast 0 pwl(0 0 {t_rise} 0 {t_rise+10u} {vdd} {t_fall} {vdd} {t_fall+10u} 0)
 
+* reference, 1 kOhm source
+VREFS vref_src 0 0.4
+RREF vref_src vref 1k
+
 * logic supply
 VVDDL vddl_src 0 {vddl}
 RVDDL vddl_src vddl 10
 
 * enable tied to the rail through the level shifter's output resistance
 REN vin_rail en_rail 5k
-XRAIL vin_rail 0 vddl en_rail rail_ea rail_ss rail_dfc rail_dac aok_rail force_rail bias
+XRAIL vin_rail 0 vddl vref en_rail rail_ea rail_ss rail_dfc rail_dac aok_rail force_rail bias
 
 * enable tied to the fast rail
 REF vin_fast en_fast 5k
-XFAST vin_fast 0 vddl en_fast fast_ea fast_ss fast_dfc fast_dac aok_fast force_fast bias
+XFAST vin_fast 0 vddl vref en_fast fast_ea fast_ss fast_dfc fast_dac aok_fast force_fast bias
 
 * enable held at the logic supply's level
 REL vddl en_logic 5k
-XLOGIC vin_logic 0 vddl en_logic logic_ea logic_ss logic_dfc logic_dac aok_logic force_logic bias
+XLOGIC vin_logic 0 vddl vref en_logic logic_ea logic_ss logic_dfc logic_dac aok_logic force_logic bias
 
 * enable held high at VDDL through the top's level shifter
 XLEN vin_shift 0 vddl force_shift vddl en_shift enb_shift ls
-XSHIFT vin_shift 0 vddl en_shift shift_ea shift_ss shift_dfc shift_dac aok_shift force_shift bias
+XSHIFT vin_shift 0 vddl vref en_shift shift_ea shift_ss shift_dfc shift_dac aok_shift force_shift bias
 
 * diode loads at VIN, one set a copy
 XLEA1 rail_ea rail_ea vin_rail vin_rail sg13_hv_pmos w=10u l=2u ng=2

@@ -10,14 +10,16 @@ aok_threshold: rail thresholds of the analog-ready flag, slow rail sweep up and 
 VVIN vin_src 0 pwl(0 0 5u {start_level} {sweep_start} {start_level} {sweep_top} {top_level} {sweep_end} {start_level})
 RVIN vin_src vin 1
 
-* logic supply
+* reference and logic supply
+VREFS vref_src 0 0.4
+RREF vref_src vref 1k
 VVDDL vddl_src 0 {vddl}
 RVDDL vddl_src vddl 10
 
 * enable tied to the rail through the level shifter's output resistance
 REN vin en 5k
 
-XDUT vin 0 vddl en ib_ea ib_ss ib_dfc ib_dac aok force_off bias
+XDUT vin 0 vddl vref en ib_ea ib_ss ib_dfc ib_dac aok force_off bias
 
 * diode loads at VIN
 XLEA ea_load ea_load vin vin sg13_hv_pmos w=10u l=2u ng=2
@@ -40,7 +42,8 @@ REND end_time 0 1meg
 op
 let t_top = v(top_time)
 let t_end = v(end_time)
-tran 20n $&t_end 0 200n
+* 50 ns steps: at 200 ns, about 1 % of mismatch runs stopped with 'timestep too small' at the monitor's snap
+tran 20n $&t_end 0 50n
 let half_logic = v(vddl)[0] / 2
 meas tran aok_rise_v find v(vin) when v(aok)=$&half_logic rise=1 td=10u
 meas tran aok_fall_v find v(vin) when v(aok)=$&half_logic fall=1 td=$&op1.t_top

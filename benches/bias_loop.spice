@@ -6,8 +6,12 @@ VVIN vin 0 {vdd}
 VVDDL vddl 0 {vddl}
 REN vin en 5k
 
+* reference, 1 kOhm source
+VREFS vref_src 0 0.4
+RREF vref_src vref 1k
+
 * bias opened at the follower's sense gate and at the core's K-side gates
-XDUT vin 0 vddl en ib_ea ib_ss ib_dfc ib_dac aok force_off ngate kgate cnode cgate bias_split
+XDUT vin 0 vddl vref en ib_ea ib_ss ib_dfc ib_dac aok force_off ngate kgate cnode cgate bias_split
 VPC cgate cnode dc 0 ac 0
 IPC 0 cnode dc 0 ac 0
 VPK kgate ngate dc 0 ac 0

@@ -18,6 +18,10 @@ VVIN vin_src 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vdd} {sweep_start} {vdd} {low_
 RVIN vin_src vin 1
 VIQ vin vin_block 0
 
+* reference, 1 kOhm source
+VREFS vref_src 0 0.4
+RREF vref_src vref 1k
+
 * logic supply
 VVDDL vddl_src 0 {vddl}
 RVDDL vddl_src vddl 10
@@ -29,7 +33,7 @@ VEN en_src 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vdd} {en_low} {vdd} {en_low+10n}
 + {dip_start+1.2u} {vdd})
 REN en_src en 5k
 
-XDUT vin_block 0 vddl en ib_ea ib_ss ib_dfc ib_dac aok force_off bias
+XDUT vin_block 0 vddl vref en ib_ea ib_ss ib_dfc ib_dac aok force_off bias
 
 * diode loads at VIN
 XLEA ea_load ea_load vin vin sg13_hv_pmos w=10u l=2u ng=2

@@ -10,3 +10,10 @@ BPLANT 0 PLF I = {sgn(abs(planted))}*(v(VREF) - {planted} - v(PLF))
 VPLF PLF INB 0
 FPLANT VREF 0 VPLF 1
 .ends planted_offset
+
+* zamreg bench: the rail monitor's thresholds lifted by a planted shift
+* A current of shift/Rt drawn out of the monitor's tap lifts the rail at which the tap meets VREF by
+* shift, as a mismatch of its pair or divider does; Rt is the divider's upper 13 units, 1.48 MOhm.
+.subckt planted_threshold TAP shift=0
+ISHIFT TAP 0 {shift/1.48meg}
+.ends planted_threshold

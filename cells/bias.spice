@@ -2,7 +2,7 @@
 
 * The core's K-side gates and the follower's sense gate each come in two halves, so that the loop
 * bench can open either loop; bias joins them.
-.subckt bias_split VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF NMOS_GATE CORE_GATE
+.subckt bias_split VIN VSS VDDL VREF EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF NMOS_GATE CORE_GATE
 + CTAT_NODE CTAT_GATE
 
 * enable buffers
@@ -85,23 +85,54 @@ XMOFFD dac_gate enable_bar VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMDAC IB_DAC dac_gate VSS VSS sg13_hv_nmos w=8u l=4u ng=4
 
 * rail monitor
-* trips where the sense current meets the reference: VIN = VSG + R * (0.75 uA PTAT + 0.18 uA CTAT)
-* the CTAT share balances ss at -40 C against ff at 105 C; a PTAT reference alone spreads 0.25 V
-* XMHYST shorts XRHYST once the rail is good, for 35 mV of hysteresis
-* 8u/4u sense pair for matching; its gate charge through XRSENSE sets the 0.3 us dip response
-XMPD sense_top sense_top VIN VIN sg13_hv_pmos w=8u l=4u ng=1
-XRSENSE sense_top sense_mid VSS rppd w=0.5u l=151u b=7
-XRHYST sense_mid sense_foot VSS rppd w=0.5u l=58u b=0
-XMHYST sense_mid vin_ok sense_foot VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMSEN sense_foot enable VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMPE vin_compare sense_top VIN VIN sg13_hv_pmos w=8u l=4u ng=1
-XMNE vin_compare out_gate VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1
-XMNEC vin_compare ctat_sink VSS VSS sg13_hv_nmos w=4.8u l=1u ng=1
+* trips where the divided rail meets VREF, VIN = VREF * 18/5 = 1.44 V, by unit ratio alone
+* XMHYST shorts XRH while the rail is low, for about 30 mV of hysteresis
+* 114 kOhm units, 0.73 uA at 1.5 V; the tap's 0.4 MOhm answers a dip to 1.0 V in 0.12 us
+XRT1 VIN rail_t1 VSS rppd w=0.5u l=27u b=7
+XRT2 rail_t1 rail_t2 VSS rppd w=0.5u l=27u b=7
+XRT3 rail_t2 rail_t3 VSS rppd w=0.5u l=27u b=7
+XRT4 rail_t3 rail_t4 VSS rppd w=0.5u l=27u b=7
+XRT5 rail_t4 rail_t5 VSS rppd w=0.5u l=27u b=7
+XRT6 rail_t5 rail_t6 VSS rppd w=0.5u l=27u b=7
+XRT7 rail_t6 rail_t7 VSS rppd w=0.5u l=27u b=7
+XRT8 rail_t7 rail_t8 VSS rppd w=0.5u l=27u b=7
+XRT9 rail_t8 rail_t9 VSS rppd w=0.5u l=27u b=7
+XRT10 rail_t9 rail_t10 VSS rppd w=0.5u l=27u b=7
+XRT11 rail_t10 rail_t11 VSS rppd w=0.5u l=27u b=7
+XRT12 rail_t11 rail_t12 VSS rppd w=0.5u l=27u b=7
+XRT13 rail_t12 rail_tap VSS rppd w=0.5u l=27u b=7
+XRB1 rail_tap rail_b1 VSS rppd w=0.5u l=27u b=7
+XRB2 rail_b1 rail_b2 VSS rppd w=0.5u l=27u b=7
+XRB3 rail_b2 rail_b3 VSS rppd w=0.5u l=27u b=7
+XRB4 rail_b3 rail_b4 VSS rppd w=0.5u l=27u b=7
+XRB5 rail_b4 rail_mid VSS rppd w=0.5u l=27u b=7
+XRH rail_mid rail_foot VSS rppd w=0.5u l=32u b=0
+XMHYST rail_mid vin_ok_bar rail_foot VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMSEN rail_foot enable VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+
+* comparator: PMOS pair on the tap and VREF, own well, 1 uA tail
+* a low rail holds the tap under VREF, so a starved pair still reads low
+* 10u/4u pair, 2u/16u loads in strong inversion: the threshold's sigma is 4.8 mV over mismatch
+XMMT rail_tail pmos_gate VIN VIN sg13_hv_pmos w=8u l=2u ng=1
+XMMA rail_diode rail_tap rail_tail rail_tail sg13_hv_pmos w=10u l=4u ng=1
+XMMB vin_compare VREF rail_tail rail_tail sg13_hv_pmos w=10u l=4u ng=1
+XMLA rail_diode rail_diode VSS VSS sg13_hv_nmos w=2u l=16u ng=1
+XMLB vin_compare rail_diode VSS VSS sg13_hv_nmos w=2u l=16u ng=1
 XMOFFV vin_compare enable_bar VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMVI1P vin_ok_bar vin_compare VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMVI1N vin_ok_bar vin_compare VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMVI2P vin_ok vin_ok_bar VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
 XMVI2N vin_ok vin_ok_bar VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* monitor wire loads
+XCWRT rail_tap VSS cparasitic c=5f
+XCWRS rail_tail VSS cparasitic c=5f
+XCWRD rail_diode VSS cparasitic c=5f
+XCWRC vin_compare VSS cparasitic c=5f
+XCWOB vin_ok_bar VSS cparasitic c=5f
+XCWOK vin_ok VSS cparasitic c=5f
+XCWRM rail_mid VSS cparasitic c=5f
+XCWRF rail_foot VSS cparasitic c=5f
 
 * core current monitor
 * two K-side units over 1.79x the core resistor: they sink less than the half-size PMOS copy
@@ -158,7 +189,7 @@ XMFD3N FORCE_OFF force_second VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 .ends bias_split
 
-.subckt bias VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF
-XSPLIT VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF nmos_gate nmos_gate ctat_node
+.subckt bias VIN VSS VDDL VREF EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF
+XSPLIT VIN VSS VDDL VREF EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF nmos_gate nmos_gate ctat_node
 + ctat_node bias_split
 .ends bias

@@ -15,7 +15,7 @@
 + T3_L T2_L T1_L T0_L AOK_L CMP_L
 
 * bias
-XBIAS VIN VSS VDDL EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF bias
+XBIAS VIN VSS VDDL VREF EN_HV IB_EA IB_SS IB_DFC IB_DAC AOK_L FORCE_OFF bias
 
 * level shifters
 XLEN VIN VSS VDDL FORCE_OFF EN_L EN_HV ENB_HV ls

@@ -170,6 +170,11 @@ results of those runs are in doc/review.md.
      - high
      - the search restarts on any fall of the flag, before or after ready
      - rail_ramp_output and rail_ramp_offset, scenarios 3 and 4
+   * - S3: at slow transistors when hot the analog-ready threshold reached 1.59 V over mismatch, above
+       the 1.5 V rail, so the regulator never started
+     - high
+     - the rail, divided by rppd units, is compared with VREF
+     - analog_ready rows at 105 C, nominal and spread; rail_start_hot
 
 The second round's first case (supply rejection at 100 kHz falling to 20 dB with a current sink) did not
 hold: the psr bench uses a 10 mA compliant sink and gives 41 dB at the worst corner, because PG follows the

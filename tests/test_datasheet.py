@@ -286,6 +286,10 @@ class Texts(Folder):
         self.assertEqual(datasheet.limit_text(self.rows["offset_untrimmed"]), "none")
         self.assertEqual(datasheet.conditions_text(self.rows["phase_margin"], self.corners),
                          "tt, ss_cold, ff_hot; load 50 uA, 1 mA, 20 mA; capacitance 0 pF, 100 pF")
+        self.assertEqual(datasheet.conditions_text(self.rows["rail_start_hot"], self.corners),
+                         "tt, ss_cold; case 7, 8; temperature 105 C; rail 1.5 V")
+        self.assertEqual(datasheet.conditions_text(self.rows["analog_ready_rising_spread"], self.corners),
+                         "tt, ss_cold; temperature 105 C; 200 mismatch samples")
         self.assertEqual(datasheet.si(5e-5, "A"), "50 uA")
         self.assertEqual(datasheet.si(1.5128e7, "Hz"), "15.128 MHz")
 

@@ -482,6 +482,10 @@ def setting_text(key, value):
         return si(value, "F") if value else "0 pF"
     if key == "planted":
         return f"{fmt(value * 1e3)} mV"
+    if key == "temp":
+        return f"{fmt(value)} C"
+    if key == "vdd":
+        return f"{fmt(value)} V"
     return fmt(value)
 
 
@@ -499,7 +503,8 @@ def limit_text(row):
 def conditions_text(row, corners):
     names = row.get("corners") or list(corners)
     parts = [", ".join(names)]
-    names_of_settings = {"iload": "load", "cload": "capacitance", "planted": "planted offset", "scenario": "case"}
+    names_of_settings = {"iload": "load", "cload": "capacitance", "planted": "planted offset", "scenario": "case",
+                         "temp": "temperature", "vdd": "rail"}
     for key, values in (row.get("at") or {}).items():
         values = values if isinstance(values, list) else [values]
         parts.append(f"{names_of_settings.get(key, key)} {', '.join(setting_text(key, value) for value in values)}")

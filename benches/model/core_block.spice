@@ -28,7 +28,7 @@ VTB1 TB1 0 {vdd}
 VT0 T0 0 0
 VTB0 TB0 0 {vdd}
 
-XBIAS VIN 0 VDDL ENH IB_EA IB_SS IB_DFC IB_DAC AOK FORCE_OFF bias
+XBIAS VIN 0 VDDL VREF ENH IB_EA IB_SS IB_DFC IB_DAC AOK FORCE_OFF bias
 XCORE VIN 0 VREF FB VOUT PG N1 N1D CAL_HV CALB_HV EQ_HV EQB_HV IB_EA IB_SS IB_DFC core
 XDAC VIN 0 IB_DAC CAL_HV CALB_HV T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 N1 N1D trimdac
 XCMP VIN 0 VDDL CK_HV CKB_HV N1 N1D CMP cmp

@@ -16,7 +16,9 @@ self-checking bench and reset test in Icarus and goes through the kit's stock Op
 is built from the last sign-off run by `make datasheet`. The pass-gate drive meets the phase margin at both
 loop breaks, the load step, the start-up and the output after calibration at every corner; a push limit and a
 return limit in the damping stage bound its large-signal current, their thresholds drawn large enough to hold
-over mismatch. The rail's fast edges still reach the output, and at one crossing of process and passives
+over mismatch. The analog-ready flag compares the rail, divided by rppd units, with VREF, so it rises near
+1.44 V at every process, passive corner and temperature, and stays under 1.46 V over mismatch, below the lowest
+rail. The rail's fast edges still reach the output, and at one crossing of process and passives
 outside the locked corners (slow transistors, fast passives, -40 C) the output cycles after the calibration's
 release at 50 uA (see signoff/pending).
 
@@ -38,13 +40,13 @@ release at 50 uA (see signoff/pending).
                |            +---- comparator --> CMP_L                        |
                +--------------------------------------------------- FB -------+
 
- bias (PTAT and flat currents, AOK_L, FORCE_OFF) feeds EA, second stage, DFC and DAC
+ bias (PTAT and flat currents, AOK_L from the rail against VREF, FORCE_OFF) feeds EA, second stage, DFC and DAC
  nine level shifters carry EN, CAL, EQ, the comparator clock and TRIM[4:0] from VDDL to VIN
  zamreg_cal (SystemVerilog, VDDL) runs the search: clk 4 MHz, en, aok, cmp -> cal, eq, trim, cmp_clk, ready
 ```
 | block | file | what it holds |
 |---|---|---|
-| bias | cells/bias.spice | constant-gm reference with start-up, 5 uA PTAT sinks, 2.25 uA flat DAC current, analog-ready flag, logic-supply detector |
+| bias | cells/bias.spice | constant-gm reference with start-up, 5 uA PTAT sinks, 2.25 uA flat DAC current, analog-ready flag (rail monitor on VREF), logic-supply detector |
 | core | cells/ea.spice, second_stage.spice, dfc.spice, core.spice | PMOS-input amplifier with input mux and N1-N1D equaliser, class-AB second stage, damping stage from VIN with its diode, replica sink and push and return limits, Cm1 and its cut switch |
 | pass | cells/pass.spice | hv PMOS pass device, Cp from PG to VOUT, rppd divider, gate pull-up |
 | trimdac | cells/trimdac.spice | 5 binary bits and a half step, steered between N1 and N1D |

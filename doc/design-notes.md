@@ -367,6 +367,54 @@ low rail remains in the bias and is listed in doc/review.md.
 - **aok_low stopped with 'timestep too small'.** Three bias copies switching together on one 1 Ohm rail node
   stopped the run at the flag's edge. Each copy has its own 1 Ohm branch.
 
+## The rail monitor
+
+**The regulator never started where the analog-ready threshold lay above the rail.** The monitor tripped at
+VIN = VSG + R (0.75 uA PTAT + 0.18 uA CTAT), a PMOS diode's current against a reference from the bias. Its
+CTAT share balanced slow transistors at -40 C against fast ones at 105 C, the two locked corners, and
+nothing else. Run on the old cells (aok_threshold, 5 mV/us rail sweep, schematic bias,
+`signoff sim signoff/zamreg.toml aok_threshold` at 18362e6), the rising threshold at ss transistors with wcs
+passives at 105 C was 1.4964 V nominal and reached 1.5909 V over 200 mismatch samples (sigma 33.6 mV), with 86
+of them above 1.5 V; at tt and 105 C the highest was 1.5433 V, 15 of 198 above, and 2 runs stopped with
+'timestep too small' at the monitor's edge. A DC sweep of the nominal bias spread it from 1.27 V (ff, wcs
+passives, -40 C) to 1.53 V (ss, bcs passives, 105 C). The whole regulator with the logic at ss, 105 C and 1.5 V
+on samples 1 to 7 (scratch rows in a worktree of 18362e6, core extracted): samples 4, 6 and 7, whose thresholds
+are 1.567, 1.508 and 1.581 V, never started on a 100 us ramp with enable high (VOUT 9 uV at the end); with
+enable raised 1 us after the rail, samples 4 and 7 never started, and sample 6 did only because the monitor
+reads good while the bias is still starting and its hysteresis then holds it. The bias alone and the whole
+regulator draw the bias's mismatch alike at one seed, because the bias is the first instance of both decks
+(4 seeds at tt agree within 5 uV).
+
+Which device: with mismatch on one device group at a time (mm_ok=0 on the rest, 40 seeds at ss, 105 C) the
+threshold's sigma was 13.3 mV from the core's diode XMN1, 12.4 from the reference sink XMNE, 12.0 from the
+core's mirror XMP1, 11.3 from the PTAT diode XMNO, 7.8 from its mirror XMP3, 7.1 from the CTAT sink XMNEC and
+4.9 from the sense copy XMPE; everything else gave under 4.6 mV. The PTAT reference carries the 59 mV across
+the core's resistor into the 0.63 V across the sense resistor, so each millivolt of the core's mismatch became
+about 8 mV of threshold. No resizing of those devices reaches the 10 mV sigma that a window of 1.40 to 1.47 V
+needs.
+
+Fix: the monitor divides the rail by 18 rppd units (13 over 5) and compares the tap with VREF on a PMOS pair,
+so it trips at 3.6 VREF, 1.44 V, by unit ratio alone; a 17 kOhm resistor under the tap, shorted while the rail is low, gives the
+hysteresis. The bias takes VREF as a new port. The nominal threshold now lies between 1.4384 and 1.4443 V
+rising and 1.4028 and 1.4047 V falling at tt, ss and ff transistors with their own passives at -40, 27 and
+105 C (5 mV/us sweep), and DC sweeps with the other passives gave 1.4315 to 1.4385 V. Over mismatch, 200
+samples at each of those nine points (`signoff sim signoff/zamreg.toml aok_threshold --corner tt,ss_cold,ff_hot
+--at temp=-40,27,105`, outside CI): rising 1.4243 to 1.4561 V with a sigma of 4.6 to 4.9 mV, falling 1.3890 to
+1.4164 V. 8 of the 1800 runs (at ff -40 and 27 C, and one at tt 27 C) stopped with 'timestep too small' at the
+flag's edge and gave no figure. At 200 ns steps, before the monitor's inner nodes had their wire loads, 17
+did; 50 ns steps and the wire loads moved the failures to other samples without ending them, and so did
+every further change tried on the failing samples (20 fF on vin_ok and vin_ok_bar, an RC on the hysteresis
+switch's gate, wire loads on the NAND's stack, a longer first inverter). Without vin_ok driving the ready NAND
+none of 400 runs stopped, so the stop comes with the NAND's switching, not with the comparator's hysteresis;
+not found further, and listed (aok-threshold-stops). The 400 runs of the sign-off's points run.
+
+Calibration where AOK_L is high: rampup's case 4 now rises to 1.46 V and eases to 1.415 V, 10 mV above the
+falling threshold, for the whole search. At ss_cold, rails held at 1.395, 1.41 and 1.465 V through the search
+gave the same code (7) and 0.12 mV of offset left each. The whole regulator on the highest sample itself
+(sample 87 at ss, 105 C: 1.4533 V), in a scratch copy of signoff's deck with its seed set to 87, started on
+the 100 us ramp (1.1992 V, code 21) and with enable raised after the rail (1.1992 V, 9.02 us); signoff runs no
+single chosen sample, so the row rail_start_hot plants the monitor 30 mV high instead.
+
 ## Blocks built in parallel
 
 - bias: an NMOS flipped follower for the VGS/R current ran out of headroom at ss_cold (body effect put its
