@@ -30,7 +30,7 @@ XLT0 VIN VSS VDDL FORCE_OFF T0_L T0_HV TB0_HV ls
 
 * regulator
 XCORE VIN VSS VREF FB_EA VOUT PG_CORE N1 N1D CAL_HV CALB_HV EQ_HV EQB_HV IB_EA IB_SS IB_DFC core
-XPASS VIN VSS VOUT PG_PASS FB_DIV EN_HV CAL_HV pass
+XPASS VIN VSS VOUT PG_PASS FB_DIV EN_HV CAL_HV IB_DFC pass
 
 * trim
 XDAC VIN VSS IB_DAC CAL_HV CALB_HV T4_HV T3_HV T2_HV T1_HV T0_HV TB4_HV TB3_HV TB2_HV TB1_HV TB0_HV

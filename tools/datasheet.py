@@ -48,7 +48,7 @@ PINS = {
     "VIN": ("supply", "Rail, 1.5 to 1.8 V, shared with digital logic. Feeds every analog block and the pass device."),
     "VSS": ("ground", "Ground."),
     "VDDL": ("supply", "The SoC's 1.2 V logic supply. Low side of the level shifters and the comparator's output."),
-    "VREF": ("input", "0.4 V reference."),
+    "VREF": ("input", "0.4 V reference, for the amplifier and the rail monitor."),
     "VOUT": ("output", "Regulated 1.2 V, 50 uA to 20 mA, 0 to 100 pF. No external capacitor is needed."),
     "EN_L": ("input, VDDL", "Enable, also the logic's en. Low turns the bias off and pulls the pass gate to VIN."),
     "CAL_L": ("input, VDDL", "Calibration mode from the logic's cal: both amplifier inputs on VREF, Cm1 cut at its "
@@ -641,10 +641,10 @@ class-AB second stage and an hv PMOS pass device, with a damping stage from the 
 at the pass gate that damp the non-dominant pole pair (its large-signal current bounded by a push limit and a
 return limit), a capacitor (Cp) across the pass device, and a Miller capacitor (Cm1) from the output to the
 amplifier. The load must be 50 uA or more: at 10 uA and less into 100 pF the loop relaxed in a 5 us cycle after
-the calibration's release (seen before the limits' devices were drawn in strings; not rerun since). At slow
-transistors with fast (bcs) rppd and MIM, -40 C and 1.5 V, a pairing outside the three sign-off corners that
-`make crossings` runs, the output runs a sustained 1.6 us cycle between 0.82 and 1.50 V after the calibration's
-release at 50 uA into 100 pF (doc/crossings.md); this is not fixed.
+the calibration's release (seen before the limits' devices were drawn in strings; not rerun since). A clamp
+holds the pass gate from rising far past where the pass device turns off, at a replica of the pass device's
+gate, from the calibration's release on; without it the output cycled after the release at slow transistors
+with fast (bcs) rppd and MIM, -40 C and 1.5 V (doc/crossings.md), and rang in one ss_cold mismatch sample.
 An rppd divider of one third feeds the output back. At enable, a small calibration logic on the SoC's 1.2 V
 supply ties both amplifier inputs to the reference and trims the amplifier's offset by a
 successive-approximation search on a 5-bit current DAC in the amplifier's load, about 1 mV a step over
@@ -738,6 +738,12 @@ one clock of comparator strobe, after which the bit is kept or cleared. Then cal
 loop closes, and the code holds until en falls. From the rise of aok that is {search_clocks} clocks,
 {search_clocks / CLOCK_HZ * 1e6:.2f} us at 4 MHz, inside the plan's budget of 4 + 25 clocks (7.3 us). A
 fall of aok at any time restarts the search from mid-scale.
+
+AOK_L is high while the bias runs and the rail lies above the analog-ready threshold. The bias's rail monitor
+compares the rail, divided by 18 equal rppd units (13 over 5), with VREF, so the threshold is 3.6 times VREF,
+about 1.44 V on a rising rail and 30 to 40 mV lower on a falling one, at every process, passive corner and
+temperature. The analog-ready rows of the design checks give it at the three corners, at 105 C, and over 200
+mismatch samples at 105 C.
 
 The start-up runs (rows startup and vout_during_calibration) measured the times below. AOK and READY are
 read from the waveforms at half of VDDL, and the code is the one held at the end of the run.

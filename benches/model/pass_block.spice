@@ -9,7 +9,11 @@ VVOUT VOUT 0 {vout_op} ac 0
 VENH ENH 0 {vdd}
 VCAL CAL_HV 0 0
 
-XPASS VIN 0 VOUT PG FBX ENH CAL_HV pass
+* the gate clamp's bias, as the damping stage's diode gives it
+XMPB IBD IBD VIN VIN sg13_hv_pmos w=16u l=1u ng=2
+IBD IBD 0 5u
+
+XPASS VIN 0 VOUT PG FBX ENH CAL_HV IBD pass
 
 .control
 let vdd0 = @vvin[dc]

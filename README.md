@@ -48,7 +48,7 @@ release at 50 uA (see signoff/pending).
 |---|---|---|
 | bias | cells/bias.spice | constant-gm reference with start-up, 5 uA PTAT sinks, 2.25 uA flat DAC current, analog-ready flag (rail monitor on VREF), logic-supply detector |
 | core | cells/ea.spice, second_stage.spice, dfc.spice, core.spice | PMOS-input amplifier with input mux and N1-N1D equaliser, class-AB second stage, damping stage from VIN with its diode, replica sink and push and return limits, Cm1 and its cut switch |
-| pass | cells/pass.spice | hv PMOS pass device, Cp from PG to VOUT, rppd divider, gate pull-up |
+| pass | cells/pass.spice | hv PMOS pass device, Cp from PG to VOUT, rppd divider, gate pull-up, gate clamp at a replica of the pass device |
 | trimdac | cells/trimdac.spice | 5 binary bits and a half step, steered between N1 and N1D |
 | cmp | cells/cmp.spice | PMOS-input StrongARM, SR latch, down-shift to VDDL |
 | ls | cells/ls.spice | cross-coupled level shifter, forced off when VDDL is absent |

@@ -291,7 +291,39 @@ pull's 30 uA less M4's excess over its replica sink; when the pass device turns 
 two limits fire in turn, as in the trim bench's sample before the strings. What is left to try: a pull-down
 that outruns M4's bounded push by more than the 30 uA
 that the pass-gate margin at ff_hot allows today, a push bound nearer M4's quiescent current at -40 C, or a
-replica sink that follows M4 off. Not fixed; listed (crossing-ss_cold_bcs-startup-cycle).
+replica sink that follows M4 off. None of these was built: the pass-gate clamp (next section) ends the cycle
+at this crossing, 9.84 us at 50 uA.
+
+## The pass-gate clamp
+
+When the rail monitor was moved onto VREF, its new devices, drawn first in the netlist, re-drew every
+mismatch sample after them, and the sign-off's trim bench missed vout_low: 1.1320 V at ss_cold sample 6
+(limit 1.182). That die rings after the calibration's release: VOUT rises to 1.42 V, falls to 0.93 V and
+swings twice more before it settles at about 13.5 us, after the bench's 12 to 13 us window at 50 uA. Each
+swing is the cycle of the crossing above: after the overshoot the push drives PG to 1.2 to 1.3 V, far past
+where the pass device turns off, and VOUT falls at the load's 0.5 V/us for the 0.5 to 1 us that PG takes to
+come back. Samples 1 and 3 of the same corner overshoot to 1.35 to 1.42 V as well, and settle after one swing.
+The trim bench at ss_cold over 24 samples (`signoff sim signoff/zamreg.toml trim --corner ss_cold --samples
+24`): 1 of 24 missed (sample 6) with the new monitor, 0 of 24 at 20d6c26 (lowest 1.1911 V), so the ring is
+a margin of the drive that any re-draw can expose, not a fault of the monitor.
+
+Tried on scratch copies of the sample-6 deck (same die, extra elements appended after every other device):
+1. a soft start of the amplifier's reference: its VREF input behind an RC and emptied at the release, 0.3 us:
+   1.1830 V; 0.6 us: 1.1997 V. The first overshoot stays at 1.42 V: PG takes 1.2 us to fall from VIN to where
+   the pass device conducts, longer than the ramp, and the amplifier is at its rail the whole time;
+2. a clamp of PG at a replica of the pass device's gate, always on: 1.2024 V, one overshoot and no ring; PG
+   peaks at about 1.0 V after the 20 mA to 50 uA release too (1.38 V before), VOUT's dip after it 1.13 V
+   against 1.03 V. Left always on it fights the pull-up during calibration.
+
+Built (cells/pass.spice): the clamp, switched on only while enabled and not calibrating. A 1/20 replica of
+the pass device at 0.31 uA (from the damping stage's bias) sets R1, the gate voltage at which the pass device
+carries about 6 uA; MCL, from PG, sinks only once PG rises above R1. At the release it also brings PG down
+from VIN within tens of ns. Runs, core extracted:
+- trim, ss_cold, 24 samples: all settled, 1.1974 to 1.2027 V;
+- trim, 8 samples: ss_cold 1.1982 to 1.2017 V, ff_hot 1.1964 to 1.2009 V;
+- loop, ff_hot: phase margin 46.18 deg or more (45.97 before), pass-gate floor 12.71 deg (13.32 before);
+- release, ss_cold: the load-release row 0.0205 % (unchanged);
+- the crossing ss_cold_bcs, startup at 50 uA into 100 pF: 9.84 us (28.75 us before, cycling).
 
 ## Rejection above 1 MHz
 
