@@ -18,9 +18,10 @@ loop breaks, the load step, the start-up and the output after calibration at eve
 return limit in the damping stage bound its large-signal current, their thresholds drawn large enough to hold
 over mismatch. The analog-ready flag compares the rail, divided by rppd units, with VREF, so it rises near
 1.44 V at every process, passive corner and temperature, and stays under 1.46 V over mismatch, below the lowest
-rail. The rail's fast edges still reach the output, and at one crossing of process and passives
-outside the locked corners (slow transistors, fast passives, -40 C) the output cycles after the calibration's
-release at 50 uA (see signoff/pending).
+rail. A clamp holds the pass gate, from the calibration's release on, near where the pass device starts to
+conduct, so after an overshoot the output no longer falls at the load's rate while the gate comes back; this
+ended a cycle after the release at one crossing of process and passives outside the locked corners (slow
+transistors, fast passives, -40 C). The rail's fast edges still reach the output (see signoff/pending).
 
 ## Block diagram
 
@@ -71,25 +72,27 @@ samples where the row has them.
 |---|---|---|---|---|
 | Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1978 V | tt | met, extracted |
 | Output after enable and trim, 10 mA, every corner | 1.182 to 1.218 V | 1.1977 V | ss_cold | met, extracted |
-| Lowest output after trim, 50 uA to 20 mA, 8 samples a corner | at least 1.182 V | 1.1957 V | ss_cold sample 4 | met, extracted |
-| Highest output after trim, 50 uA to 20 mA, 8 samples a corner | at most 1.218 V | 1.2016 V | ss_cold sample 6 | met, extracted |
-| Input-referred offset after trim, 16 samples | at most 2 mV | 0.70 mV | tt sample 7 | met, extracted |
-| Offset before trim, mid-scale code (printed) | none | 8.93 mV | tt, 16 samples | measured, extracted |
-| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.0 deg (pass gate) | ff_hot, 50 uA, 100 pF | met, extracted |
+| Lowest output after trim, 50 uA to 20 mA, 8 samples a corner | at least 1.182 V | 1.1964 V | ff_hot sample 7 | met, extracted |
+| Highest output after trim, 50 uA to 20 mA, 8 samples a corner | at most 1.218 V | 1.2020 V | tt sample 7 | met, extracted |
+| Input-referred offset after trim, 16 samples | at most 2 mV | 0.93 mV | tt sample 3 | met, extracted |
+| Offset before trim, mid-scale code (printed) | none | 5.87 mV | tt sample 1, 16 samples | measured, extracted |
+| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.2 deg (pass gate) | ff_hot, 50 uA, 0 pF | met, extracted |
 | Supply rejection at DC, 10 mA | at least 50 dB | 66.3 dB | ff_hot | met, extracted |
-| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 37.7 dB | ss_cold | met, extracted |
+| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 37.6 dB | ss_cold | met, extracted |
 | Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.9 dB | ss_cold | missed, extracted |
-| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 67.7 mV (52.4 mV at tt) | ss_cold | met, extracted |
-| Start-up from enable to within 1 %, calibration included | at most 20 us | 11.1 us | ss_cold, 20 mA | met, extracted |
-| Bias start-up to within 5 % | at most 3 us | 1.01 us | ss_cold | met, extracted |
-| Quiescent current, clock stopped | at most 130 uA | 119.6 uA | tt | met, extracted |
+| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 67.7 mV (52.5 mV at tt) | ss_cold | met, extracted |
+| Start-up from enable to within 1 %, calibration included | at most 20 us | 10.6 us | ss_cold, 20 mA | met, extracted |
+| Bias start-up to within 5 % | at most 3 us | 1.00 us | ss_cold | met, extracted |
+| Quiescent current, clock stopped | at most 130 uA | 120.0 uA | tt | met, extracted |
 | Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 67.6 dB | ss_cold, 20 mA | met, extracted |
 | Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 320 x 78 um | | SIGNOFF PASS |
-| Model's load-step undershoot against the transistors' (57.1 against 52.9 mV) | at most 20 % | 7.9 % | tt | met, model against extracted |
+| Model's load-step undershoot against the transistors' (57.3 against 52.9 mV) | at most 20 % | 8.2 % | tt | met, model against extracted |
 | Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1980 V | tt | met, model |
-| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 37.4 mV | tt | **missed**, model |
-| Transistors on the record's worst 20 us (own row line_window_transistors; model 35.7 mV) | at most 18 mV | 31.7 mV | tt | **missed**, extracted |
+| Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 38.2 mV | tt | **missed**, model |
+| Transistors on the record's worst 20 us (own row line_window_transistors; model 36.6 mV) | at most 18 mV | 31.8 mV | tt | **missed**, extracted |
 | Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.024 % | tt | met, extracted |
+| Analog-ready threshold, rising, 105 C, 200 samples (own row analog_ready_rising_spread) | 1.30 to 1.47 V | 1.4533 V | ss_cold transistors and passives, 105 C, sample 87 | met, schematic (bias) |
+| Output after rail ramps at 105 C and 1.5 V, monitor planted 30 mV high (own row rail_start_hot) | 1.182 to 1.218 V | 1.1977 V | ss_cold transistors and passives, 105 C, case 7 | met, extracted |
 | Calibration logic's own bench: failed checks | 0 | 0 | Icarus | met, RTL |
 | Reset test: unknown outputs after reset | 0 | 0 | Icarus | met, RTL |
 | Stock flow: routing DRC, antenna and unrouted nets | 0 | 0 | ihp-sg13g2 | met, flow |
@@ -105,15 +108,16 @@ fixed sink, the excess fed back into its gate) holds M4 near 1.2 to 1.3 times it
 pulls the gate back once M4 falls below about 0.6 times, so the diode only sets the small-signal corner. The
 devices that set the two thresholds are drawn in strings of 4 to 16 times their former area, which holds the
 onsets to 1.11 to 1.45 and 0.46 to 0.78 times M4's current at rest over mismatch (it was 1.04 to 1.40 and 0.40 to
-0.98), and ended the limit cycle that one mismatch sample fell into after a fast release to 50 uA.
-Small-signal: 46.0 deg or more at the pass-gate break, the pass-gate floor 13.3 deg or more, supply rejection at
-100 kHz 37.7 dB, and the output impedance's peak 0.93 of the output capacitance's reactance or less at every
-point. Large-signal: the 1 to 10 mA step dips 67.7 mV at ss_cold, start-up takes 11.1 us, and every load release
+0.98), and ended the limit cycle that one mismatch sample fell into after a fast release to 50 uA. A clamp in
+the pass cell, at a 1/20 replica of the pass device's gate, sinks from the pass gate only once it rises past
+where the pass device carries about 6 uA, from the calibration's release on; without it one ss_cold mismatch
+sample rang three times after the release, and the crossing ss_cold_bcs cycled.
+Small-signal: 46.2 deg or more at the pass-gate break, the pass-gate floor 12.7 deg or more, supply rejection at
+100 kHz 37.6 dB, and the output impedance's peak 0.93 of the output capacitance's reactance or less at every
+point. Large-signal: the 1 to 10 mA step dips 67.7 mV at ss_cold, start-up takes 10.6 us, and every load release
 settles within 0.024 %. What is not met: the rail's 50 ns edges reach the output (rail dip rows, psr_1m, the
-line record); at the crossing ss_cold_bcs of `make crossings` (slow transistors with fast passives, -40 C,
-1.5 V, outside the three locked corners) the output runs a sustained 1.6 us cycle between 0.82 and 1.50 V after
-the calibration's release at 50 uA, which the cells before this change did too; and below the 50 uA minimum
-load the loop relaxed after the calibration's release before this change (not rerun). doc/design-notes.md
+line record); and below the 50 uA minimum load the loop relaxed after the calibration's release before the
+limits were drawn in strings (not rerun). doc/design-notes.md
 records the attempts and doc/design_review.rst the review's findings D1 to D11 with what was built for each.
 
 ![load step, transistors and model](doc/datasheet_lstep.png)
@@ -122,8 +126,8 @@ The 1 to 10 mA load step of the transistors and the fitted model at tt, from the
 doc/datasheet.md (its header names it).
 
 The model, with both limits and their delays in its equations, follows the transistors on the load step within
-7.9 % at tt. Through the 1 ms record of logic switching noise on the rail the model's output moves 37.4 mV, and
-the transistors on the record's worst 20 us move 31.7 mV (the model 35.7 mV on the same window): the rail's
+8.2 % at tt. Through the 1 ms record of logic switching noise on the rail the model's output moves 38.2 mV, and
+the transistors on the record's worst 20 us move 31.8 mV (the model 36.6 mV on the same window): the rail's
 rings at the clock's edges reach the output, as the supply rejection at 1 MHz (10.9 dB) shows. The planted faults are caught: the pair's polarity
 (regulate), the divider's middle unit at half length (through the model's fit, row model_output), the logic's
 decision read in the strobe clock (its own bench), and a dropped via under Cm2's plate in the core's layout
@@ -134,8 +138,10 @@ and _high (1.1491 and 1.2548 V at ss_cold during a 100 mV rail dip with 50 ns ed
 configuration (signoff/core.toml) gives SIGNOFF PASS. The verdict of the zamreg run is SIGNOFF OPEN: everything
 that failed is on signoff/pending. Only SIGNOFF PASS is signed off.
 
-make crossings and make drift (outside CI) ran on the present cells (doc/crossings.md): every row is met at
-the four crossings but startup at ss_cold_bcs (28.75 us, the cycle above), and the trim holds from -40 to 105 C.
+make crossings (outside CI) ran on the present cells (doc/crossings.md): every row is met at the four
+crossings (startup at ss_cold_bcs 9.84 us, 28.75 us before the pass-gate clamp), but loop at ss_cold_1v8 has no
+figure: ngspice finds no operating point at 3 of its 6 points (listed). make drift last ran before the rail
+monitor and the clamp; the trim then held from -40 to 105 C.
 
 ![core layout](doc/core_layout.png)
 

@@ -46,7 +46,7 @@ Not run at the crossings: trim and offset (their rows are over mismatch samples,
 fewer than two), psr, zout, iq, vddl_off, aok_low and rampup. The model and logic rows have no bench yet.
 
 <!-- begin generated: crossings -->
-This part was written by tools/crossings.py from the runs of `make crossings` at commit dea4f30 with these files changed or new: benches/loop.spice, benches/lstep.spice, benches/trim_edges.spice, cells/dfc.spice, signoff/zamreg.toml; a re-run rewrites it.
+This part was written by tools/crossings.py from the runs of `make crossings` at commit 0af948d with these files changed or new: benches/model/pass_block.spice, cells/pass.spice, cells/zamreg.spice; a re-run rewrites it.
 
 | Crossing | Process | Temperature | Rail | rppd, MIM | Logic supply | Crosses |
 |---|---|---|---|---|---|---|
@@ -71,200 +71,198 @@ This part was written by tools/crossings.py from the runs of `make crossings` at
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 48.73 to 83.83 deg (12 values; worst at ss_cold_1v8 cload=1e-10 iload=5e-05) | met on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | 14.52 to 51.14 deg (6 values; worst at ss_cold_1v8 cload=1e-10 iload=5e-05) | met on the schematic |
+| phase_margin | locked | at least 45 |  | not measured |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 |  | not measured |
 | regulate_tt | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
 | regulate_all | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
-| startup | locked | at most 20 | 8.943 us | met on the schematic |
-| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 8.353 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.002282 V | met on the schematic |
-| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.1297 mV | met on the schematic |
+| startup | locked | at most 20 | 8.553 us | met on the schematic |
+| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 8.043 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.002269 V | met on the schematic |
+| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.1303 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 1 | missed on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 51.3 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 0.2529 % | met on the schematic |
-| bias_startup | locked | at most 3 | 0.7196 to 0.7334 us (2 values; worst at ss_cold_1v8) | met on the schematic |
-| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.407 V | met on the schematic |
-| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.373 V | met on the schematic |
+| load_step | locked | at most 80 | 51.32 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 0.2148 % | met on the schematic |
+| bias_startup | locked | at most 3 | 0.7266 to 0.7351 us (2 values; worst at ss_cold_1v8) | met on the schematic |
+| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.448 V | met on the schematic |
+| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.399 V | met on the schematic |
 | comparator_decides | signoff/zamreg.toml | at most 100 | 3.483 ns | met on the schematic |
-| bias_follower_margin | signoff/zamreg.toml | at least 45 | 57.08 deg | met |
-| bias_follower_step | signoff/zamreg.toml | at most 25 | 14.13 % | met |
+| bias_follower_margin | signoff/zamreg.toml | at least 45 | 57.06 deg | met |
+| bias_follower_step | signoff/zamreg.toml | at most 25 | 14.14 % | met |
 | bias_core_loop_margin | signoff/zamreg.toml | at least 6 | 9.093 dB | met |
 | level_shifter_delay | signoff/zamreg.toml | at most 20 | 4.73 ns | met on the schematic |
 | level_shifter_forced_off | signoff/zamreg.toml | at least 1 | 1 | met on the schematic |
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 83.05 and 54.22; cload=0 iload=0.001: 83.83 and 74.39; cload=0 iload=0.02: 83.39 and 80.99; cload=1e-10 iload=5e-05: 74.39 and 48.73; cload=1e-10 iload=0.001: 82.88 and 55.75; cload=1e-10 iload=0.02: 83.21 and 75.59
-- pass_gate_floor (deg): cload=0 iload=5e-05: 19.9; cload=0 iload=0.001: 33.77; cload=0 iload=0.02: 51.14; cload=1e-10 iload=5e-05: 14.52; cload=1e-10 iload=0.001: 29.97; cload=1e-10 iload=0.02: 49.98
-- bias_startup (us): ss_cold_1v8: 0.7334 and 0.7196
+- bias_startup (us): ss_cold_1v8: 0.7266 and 0.7351
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/loop` (exit 0, 335 s, core extracted)
-- `signoff sim mk/crossings.toml regulate --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/regulate` (exit 0, 168 s, core extracted)
-- `signoff sim mk/crossings.toml startup --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/startup --at iload=5e-05` (exit 0, 307 s, core extracted)
-- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/trim_edges --at planted=-0.0155` (exit 1, 107 s, core extracted)
-- `signoff sim mk/crossings.toml lstep --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/lstep` (exit 0, 121 s, core extracted)
-- `signoff sim mk/crossings.toml biasup --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/biasup` (exit 0, 16 s, schematics)
-- `signoff sim mk/crossings.toml cmp_decide --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/cmp_decide` (exit 0, 11 s, schematics)
-- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/bias_loop` (exit 0, 7 s, configured netlists)
+- `signoff sim mk/crossings.toml loop --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/loop` (exit 1, 1025 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/regulate` (exit 0, 186 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/startup --at iload=5e-05` (exit 0, 397 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/trim_edges --at planted=-0.0155` (exit 1, 298 s, core extracted)
+- `signoff sim mk/crossings.toml lstep --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/lstep` (exit 0, 235 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/biasup` (exit 0, 23 s, schematics)
+- `signoff sim mk/crossings.toml cmp_decide --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/cmp_decide` (exit 0, 17 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/bias_loop` (exit 0, 8 s, configured netlists)
 - `signoff sim mk/crossings.toml ls_switch --corner ss_cold_1v8 -j 1 --out build/crossings/ss_cold_1v8/ls_switch` (exit 0, 3 s, schematics)
 
 ### ff_hot_1v5
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 46.1 to 91.59 deg (12 values; worst at ff_hot_1v5 cload=1e-10 iload=5e-05) | met on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | 15.37 to 91.93 deg (6 values; worst at ff_hot_1v5 cload=1e-10 iload=5e-05) | met on the schematic |
+| phase_margin | locked | at least 45 | 46.73 to 91.59 deg (12 values; worst at ff_hot_1v5 cload=1e-10 iload=5e-05) | met on the schematic |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 | 15.85 to 91.93 deg (6 values; worst at ff_hot_1v5 cload=1e-10 iload=5e-05) | met on the schematic |
 | regulate_tt | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
 | regulate_all | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
-| startup | locked | at most 20 | 8.843 us | met on the schematic |
-| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 7.784 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.00289 V | met on the schematic |
-| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.1869 mV | met on the schematic |
+| startup | locked | at most 20 | 8.678 us | met on the schematic |
+| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 7.749 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.002909 V | met on the schematic |
+| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.187 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 0 | met on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 54.58 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 4.013 % | met on the schematic |
-| bias_startup | locked | at most 3 | 0 to 0.5393 us (2 values; worst at ff_hot_1v5) | met on the schematic |
-| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.407 V | met on the schematic |
-| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.368 V | met on the schematic |
+| load_step | locked | at most 80 | 54.6 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 4.724 % | met on the schematic |
+| bias_startup | locked | at most 3 | 0 to 0.5363 us (2 values; worst at ff_hot_1v5) | met on the schematic |
+| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.442 V | met on the schematic |
+| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.401 V | met on the schematic |
 | comparator_decides | signoff/zamreg.toml | at most 100 | 2.871 ns | met on the schematic |
-| bias_follower_margin | signoff/zamreg.toml | at least 45 | 72.4 deg | met |
-| bias_follower_step | signoff/zamreg.toml | at most 25 | 3.333 % | met |
+| bias_follower_margin | signoff/zamreg.toml | at least 45 | 72.36 deg | met |
+| bias_follower_step | signoff/zamreg.toml | at most 25 | 3.334 % | met |
 | bias_core_loop_margin | signoff/zamreg.toml | at least 6 | 9.123 dB | met |
 | level_shifter_delay | signoff/zamreg.toml | at most 20 | 5.583 ns | met on the schematic |
 | level_shifter_forced_off | signoff/zamreg.toml | at least 1 | 1 | met on the schematic |
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 79.35 and 50.53; cload=0 iload=0.001: 81.14 and 76.62; cload=0 iload=0.02: 81.22 and 91.59; cload=1e-10 iload=5e-05: 60.47 and 46.1; cload=1e-10 iload=0.001: 79.28 and 55.02; cload=1e-10 iload=0.02: 80.96 and 86.68
-- pass_gate_floor (deg): cload=0 iload=5e-05: 21.49; cload=0 iload=0.001: 44.28; cload=0 iload=0.02: 91.93; cload=1e-10 iload=5e-05: 15.37; cload=1e-10 iload=0.001: 36.47; cload=1e-10 iload=0.02: 86.72
-- bias_startup (us): ff_hot_1v5: 0.5393 and 0
+- phase_margin (deg): cload=0 iload=5e-05: 79.27 and 50.71; cload=0 iload=0.001: 81.14 and 76.61; cload=0 iload=0.02: 81.22 and 91.59; cload=1e-10 iload=5e-05: 59.63 and 46.73; cload=1e-10 iload=0.001: 79.28 and 55; cload=1e-10 iload=0.02: 80.96 and 86.68
+- pass_gate_floor (deg): cload=0 iload=5e-05: 21.56; cload=0 iload=0.001: 44.29; cload=0 iload=0.02: 91.93; cload=1e-10 iload=5e-05: 15.85; cload=1e-10 iload=0.001: 36.48; cload=1e-10 iload=0.02: 86.71
+- bias_startup (us): ff_hot_1v5: 0.5363 and 0
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/loop` (exit 0, 257 s, core extracted)
-- `signoff sim mk/crossings.toml regulate --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/regulate` (exit 0, 162 s, core extracted)
-- `signoff sim mk/crossings.toml startup --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/startup --at iload=5e-05` (exit 0, 290 s, core extracted)
-- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/trim_edges --at planted=-0.0155` (exit 0, 106 s, core extracted)
-- `signoff sim mk/crossings.toml lstep --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/lstep` (exit 0, 125 s, core extracted)
-- `signoff sim mk/crossings.toml biasup --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/biasup` (exit 0, 14 s, schematics)
-- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/cmp_decide` (exit 0, 11 s, schematics)
-- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/bias_loop` (exit 0, 5 s, configured netlists)
-- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/ls_switch` (exit 0, 2 s, schematics)
+- `signoff sim mk/crossings.toml loop --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/loop` (exit 0, 293 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/regulate` (exit 0, 185 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/startup --at iload=5e-05` (exit 0, 408 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/trim_edges --at planted=-0.0155` (exit 0, 260 s, core extracted)
+- `signoff sim mk/crossings.toml lstep --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/lstep` (exit 0, 248 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/biasup` (exit 0, 27 s, schematics)
+- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/cmp_decide` (exit 0, 17 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/bias_loop` (exit 0, 9 s, configured netlists)
+- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_1v5 -j 1 --out build/crossings/ff_hot_1v5/ls_switch` (exit 0, 3 s, schematics)
 
 ### ss_cold_bcs
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 48.53 to 87.93 deg (12 values; worst at ss_cold_bcs cload=1e-10 iload=5e-05) | met on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | 15 to 88.11 deg (6 values; worst at ss_cold_bcs cload=1e-10 iload=5e-05) | met on the schematic |
+| phase_margin | locked | at least 45 | 48.53 to 87.91 deg (12 values; worst at ss_cold_bcs cload=1e-10 iload=5e-05) | met on the schematic |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 | 15.01 to 88.09 deg (6 values; worst at ss_cold_bcs cload=1e-10 iload=5e-05) | met on the schematic |
 | regulate_tt | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
 | regulate_all | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
-| startup | locked | at most 20 | 28.75 us | missed on the schematic |
-| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 8.643 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.002893 V | met on the schematic |
-| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.6734 mV | met on the schematic |
+| startup | locked | at most 20 | 9.843 us | met on the schematic |
+| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 8.353 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.002882 V | met on the schematic |
+| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.674 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 1 | missed on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 53.69 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 0.1933 % | met on the schematic |
-| bias_startup | locked | at most 3 | 0.2349 to 0.7932 us (2 values; worst at ss_cold_bcs) | met on the schematic |
-| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.434 V | met on the schematic |
-| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.402 V | met on the schematic |
+| load_step | locked | at most 80 | 53.71 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 0.193 % | met on the schematic |
+| bias_startup | locked | at most 3 | 0.2516 to 0.7818 us (2 values; worst at ss_cold_bcs) | met on the schematic |
+| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.446 V | met on the schematic |
+| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.4 V | met on the schematic |
 | comparator_decides | signoff/zamreg.toml | at most 100 | 5.883 ns | met on the schematic |
-| bias_follower_margin | signoff/zamreg.toml | at least 45 | 56.24 deg | met |
-| bias_follower_step | signoff/zamreg.toml | at most 25 | 15.79 % | met |
+| bias_follower_margin | signoff/zamreg.toml | at least 45 | 56.21 deg | met |
+| bias_follower_step | signoff/zamreg.toml | at most 25 | 15.8 % | met |
 | bias_core_loop_margin | signoff/zamreg.toml | at least 6 | 8.771 dB | met |
 | level_shifter_delay | signoff/zamreg.toml | at most 20 | 6.499 ns | met on the schematic |
 | level_shifter_forced_off | signoff/zamreg.toml | at least 1 | 1 | met on the schematic |
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 80.64 and 58.74; cload=0 iload=0.001: 81.64 and 77.33; cload=0 iload=0.02: 81.22 and 87.93; cload=1e-10 iload=5e-05: 67.97 and 48.53; cload=1e-10 iload=0.001: 80.17 and 56.77; cload=1e-10 iload=0.02: 80.96 and 83.36
-- pass_gate_floor (deg): cload=0 iload=5e-05: 22.19; cload=0 iload=0.001: 37.67; cload=0 iload=0.02: 88.11; cload=1e-10 iload=5e-05: 15; cload=1e-10 iload=0.001: 32.32; cload=1e-10 iload=0.02: 83.38
-- bias_startup (us): ss_cold_bcs: 0.7932 and 0.2349
+- phase_margin (deg): cload=0 iload=5e-05: 80.64 and 58.7; cload=0 iload=0.001: 81.64 and 77.33; cload=0 iload=0.02: 81.21 and 87.91; cload=1e-10 iload=5e-05: 67.94 and 48.53; cload=1e-10 iload=0.001: 80.17 and 56.74; cload=1e-10 iload=0.02: 80.95 and 83.34
+- pass_gate_floor (deg): cload=0 iload=5e-05: 22.2; cload=0 iload=0.001: 37.67; cload=0 iload=0.02: 88.09; cload=1e-10 iload=5e-05: 15.01; cload=1e-10 iload=0.001: 32.32; cload=1e-10 iload=0.02: 83.35
+- bias_startup (us): ss_cold_bcs: 0.7818 and 0.2516
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/loop` (exit 0, 1082 s, core extracted)
-- `signoff sim mk/crossings.toml regulate --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/regulate` (exit 0, 168 s, core extracted)
-- `signoff sim mk/crossings.toml startup --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/startup --at iload=5e-05` (exit 1, 329 s, core extracted)
-- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/trim_edges --at planted=-0.0155` (exit 1, 115 s, core extracted)
-- `signoff sim mk/crossings.toml lstep --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/lstep` (exit 0, 124 s, core extracted)
-- `signoff sim mk/crossings.toml biasup --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/biasup` (exit 0, 14 s, schematics)
+- `signoff sim mk/crossings.toml loop --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/loop` (exit 0, 1377 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/regulate` (exit 0, 152 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/startup --at iload=5e-05` (exit 0, 656 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/trim_edges --at planted=-0.0155` (exit 1, 276 s, core extracted)
+- `signoff sim mk/crossings.toml lstep --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/lstep` (exit 0, 230 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/biasup` (exit 0, 24 s, schematics)
 - `signoff sim mk/crossings.toml cmp_decide --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/cmp_decide` (exit 0, 12 s, schematics)
-- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/bias_loop` (exit 0, 5 s, configured netlists)
-- `signoff sim mk/crossings.toml ls_switch --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/ls_switch` (exit 0, 3 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/bias_loop` (exit 0, 7 s, configured netlists)
+- `signoff sim mk/crossings.toml ls_switch --corner ss_cold_bcs -j 1 --out build/crossings/ss_cold_bcs/ls_switch` (exit 0, 4 s, schematics)
 
 ### ff_hot_wcs
 
 | Row | Kept in | Limit | Figure | Status |
 |---|---|---|---|---|
-| phase_margin | locked | at least 45 | 49.37 to 82.72 deg (12 values; worst at ff_hot_wcs cload=1e-10 iload=5e-05) | met on the schematic |
-| pass_gate_floor | signoff/zamreg.toml | at least 10 | 13.11 to 59.1 deg (6 values; worst at ff_hot_wcs cload=0 iload=5e-05) | met on the schematic |
+| phase_margin | locked | at least 45 | 49.69 to 82.72 deg (12 values; worst at ff_hot_wcs cload=0 iload=5e-05) | met on the schematic |
+| pass_gate_floor | signoff/zamreg.toml | at least 10 | 12.64 to 59.1 deg (6 values; worst at ff_hot_wcs cload=0 iload=5e-05) | met on the schematic |
 | regulate_tt | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
 | regulate_all | locked | at least 1.182, at most 1.218 | 1.198 V | met on the schematic |
-| startup | locked | at most 20 | 8.543 us | met on the schematic |
-| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 7.868 us | met on the schematic |
-| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.002373 V | met on the schematic |
-| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.7705 mV | met on the schematic |
+| startup | locked | at most 20 | 8.503 us | met on the schematic |
+| startup_light_unloaded | signoff/zamreg.toml | at most 20 | 7.819 us | met on the schematic |
+| vout_during_calibration | signoff/zamreg.toml | at least -0.1 | -0.002395 V | met on the schematic |
+| trim_residue_at_edges | signoff/zamreg.toml | at most 2 | 0.7704 mV | met on the schematic |
 | trim_rails_beyond_range | signoff/zamreg.toml | at most 0 | 0 | met on the schematic; run at planted=-0.0155, which is not one of the row's own points, so it is not counted |
-| load_step | locked | at most 80 | 57.37 mV | met on the schematic |
-| small_step_ringing | signoff/zamreg.toml | at most 25 | 0.4117 % | met on the schematic |
-| bias_startup | locked | at most 3 | 0 to 0.6658 us (2 values; worst at ff_hot_wcs) | met on the schematic |
-| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.369 V | met on the schematic |
-| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.33 V | met on the schematic |
+| load_step | locked | at most 80 | 57.39 mV | met on the schematic |
+| small_step_ringing | signoff/zamreg.toml | at most 25 | 0.5419 % | met on the schematic |
+| bias_startup | locked | at most 3 | 0 to 0.6702 us (2 values; worst at ff_hot_wcs) | met on the schematic |
+| analog_ready_rising | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.446 V | met on the schematic |
+| analog_ready_falling | signoff/zamreg.toml | at least 1.3, at most 1.47 | 1.402 V | met on the schematic |
 | comparator_decides | signoff/zamreg.toml | at most 100 | 2.242 ns | met on the schematic |
-| bias_follower_margin | signoff/zamreg.toml | at least 45 | 77.2 deg | met |
-| bias_follower_step | signoff/zamreg.toml | at most 25 | 1.125 % | met |
+| bias_follower_margin | signoff/zamreg.toml | at least 45 | 77.17 deg | met |
+| bias_follower_step | signoff/zamreg.toml | at most 25 | 1.124 % | met |
 | bias_core_loop_margin | signoff/zamreg.toml | at least 6 | 9.357 dB | met |
 | level_shifter_delay | signoff/zamreg.toml | at most 20 | 4.286 ns | met on the schematic |
 | level_shifter_forced_off | signoff/zamreg.toml | at least 1 | 1 | met on the schematic |
 
 Figures of the rows with more than one:
 
-- phase_margin (deg): cload=0 iload=5e-05: 81.24 and 49.84; cload=0 iload=0.001: 82.72 and 76.16; cload=0 iload=0.02: 82.52 and 82.41; cload=1e-10 iload=5e-05: 67.32 and 49.37; cload=1e-10 iload=0.001: 81.45 and 56.17; cload=1e-10 iload=0.02: 82.31 and 75.86
-- pass_gate_floor (deg): cload=0 iload=5e-05: 13.11; cload=0 iload=0.001: 35.86; cload=0 iload=0.02: 59.1; cload=1e-10 iload=5e-05: 13.35; cload=1e-10 iload=0.001: 30.85; cload=1e-10 iload=0.02: 57.54
-- bias_startup (us): ff_hot_wcs: 0.6658 and 0
+- phase_margin (deg): cload=0 iload=5e-05: 81.18 and 49.69; cload=0 iload=0.001: 82.72 and 76.15; cload=0 iload=0.02: 82.52 and 82.41; cload=1e-10 iload=5e-05: 66.66 and 50.16; cload=1e-10 iload=0.001: 81.45 and 56.15; cload=1e-10 iload=0.02: 82.31 and 75.85
+- pass_gate_floor (deg): cload=0 iload=5e-05: 12.64; cload=0 iload=0.001: 35.87; cload=0 iload=0.02: 59.1; cload=1e-10 iload=5e-05: 13.79; cload=1e-10 iload=0.001: 30.86; cload=1e-10 iload=0.02: 57.54
+- bias_startup (us): ff_hot_wcs: 0.6702 and 0
 
 Commands:
 
-- `signoff sim mk/crossings.toml loop --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/loop` (exit 0, 251 s, core extracted)
-- `signoff sim mk/crossings.toml regulate --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/regulate` (exit 0, 162 s, core extracted)
-- `signoff sim mk/crossings.toml startup --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/startup --at iload=5e-05` (exit 0, 280 s, core extracted)
-- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/trim_edges --at planted=-0.0155` (exit 0, 119 s, core extracted)
-- `signoff sim mk/crossings.toml lstep --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/lstep` (exit 0, 114 s, core extracted)
-- `signoff sim mk/crossings.toml biasup --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/biasup` (exit 0, 18 s, schematics)
-- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/cmp_decide` (exit 0, 11 s, schematics)
-- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/bias_loop` (exit 0, 5 s, configured netlists)
-- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/ls_switch` (exit 0, 2 s, schematics)
+- `signoff sim mk/crossings.toml loop --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/loop` (exit 0, 280 s, core extracted)
+- `signoff sim mk/crossings.toml regulate --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/regulate` (exit 0, 156 s, core extracted)
+- `signoff sim mk/crossings.toml startup --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/startup --at iload=5e-05` (exit 0, 651 s, core extracted)
+- `signoff sim mk/crossings.toml trim_edges --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/trim_edges --at planted=-0.0155` (exit 0, 221 s, core extracted)
+- `signoff sim mk/crossings.toml lstep --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/lstep` (exit 0, 218 s, core extracted)
+- `signoff sim mk/crossings.toml biasup --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/biasup` (exit 0, 35 s, schematics)
+- `signoff sim mk/crossings.toml cmp_decide --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/cmp_decide` (exit 0, 16 s, schematics)
+- `signoff sim mk/crossings.toml bias_loop --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/bias_loop` (exit 0, 7 s, configured netlists)
+- `signoff sim mk/crossings.toml ls_switch --corner ff_hot_wcs -j 1 --out build/crossings/ff_hot_wcs/ls_switch` (exit 0, 4 s, schematics)
 
 ### Summary
 
-36 runs, 81.0 minutes summed over the runs and 18.0 minutes of wall time with 5 at once.
-Rows missed: ss_cold_bcs startup.
-Rows without a figure (the run failed or was not made): none.
+36 runs, 132.8 minutes summed over the runs and 34.0 minutes of wall time with 4 at once.
+Rows missed: none.
+Rows without a figure (the run failed or was not made): ss_cold_1v8 phase_margin: not measured; ss_cold_1v8 pass_gate_floor: not measured.
 <!-- end generated: crossings -->
 
 ## What the crossings show
 
-These notes are from the runs above (`CROSSINGS_JOBS=5 make crossings`, on the working tree that the commit
-drawing the damping stage's limits in strings holds), with the core extracted in every bench.
+These notes are from the runs above (`CROSSINGS_JOBS=4 make crossings`, on the working tree that the commit
+adding the pass-gate clamp holds), with the core extracted in every bench.
 
-phase_margin, pass_gate_floor, load_step and small_step_ringing are met at all four crossings now (worst
-46.1 deg at ff_hot_1v5, 50 uA, 100 pF; floor 13.1 deg at ff_hot_wcs, 50 uA, 0 pF; 57.4 mV at ff_hot_wcs;
-4.0 % at ff_hot_1v5). The trim residue at -15.5 mV planted is 0.77 mV or less. The analog-ready flag comes
-closest to its limits at the passive crossings, as before: it rises at 1.434 V at ss_cold_bcs (limit 1.47 V)
-and falls at 1.330 V at ff_hot_wcs (limit 1.30 V).
+load_step and small_step_ringing are met at all four crossings (worst 57.4 mV at ff_hot_wcs; 4.7 % at
+ff_hot_1v5), and phase_margin and pass_gate_floor at three (worst 46.73 deg at ff_hot_1v5, 50 uA, 100 pF;
+floor 12.64 deg at ff_hot_wcs, 50 uA, 0 pF).
+The trim residue at -15.5 mV planted is 0.77 mV or less. The analog-ready flag now compares the divided rail
+with VREF and rises at 1.442 to 1.448 V and falls at 1.399 to 1.402 V at the crossings.
 
-startup is missed at ss_cold_bcs: 28.75 us, because the output never settles. At 50 uA into 100 pF, from
-the calibration's release at about 9 us to the end of the run at 30 us, VOUT runs a sustained relaxation
-cycle of about 1.6 us between 0.82 and 1.50 V (plotted from the bench's startup_wave.txt). The committed
-cells before the strings do the same on the schematic (28.54 us; `signoff sim mk/crossings.toml startup
---corner ss_cold_bcs --schematic --at iload=5e-05`), so the strings did not bring it. It is the cycle that
-the trim bench's tt sample 6 showed before (doc/design-notes.md): after a fast rise of PG, M4 is switched
-off and the replica sink's fixed 40 uA is left on PG. The locked corners settle (startup 11.1 us at ss_cold,
-20 mA). Listed in signoff/pending (crossing-ss_cold_bcs-startup-cycle).
+startup at ss_cold_bcs is 9.84 us. Before the pass-gate clamp it was missed there, 28.75 us: at 50 uA into
+100 pF the output ran a sustained 1.6 us cycle between 0.82 and 1.50 V from the calibration's release on,
+because after each overshoot the push drove PG far past where the pass device turns off (doc/design-notes.md,
+a cycle at a crossing and the pass-gate clamp).
+
+loop at ss_cold_1v8 gives no figure at 3 of its 6 points (50 uA and 1 mA at 0 pF, 1 mA at 100 pF): ngspice
+finds no operating point, and signoff's transient fallback ends in NaN. Before the clamp every point reached
+its point through the fallback (48.73 deg or more). Listed in signoff/pending (crossing-ss_cold_1v8-loop-op).
 
 ## Trim drift
 

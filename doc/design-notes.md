@@ -325,6 +325,13 @@ from VIN within tens of ns. Runs, core extracted:
 - release, ss_cold: the load-release row 0.0205 % (unchanged);
 - the crossing ss_cold_bcs, startup at 50 uA into 100 pF: 9.84 us (28.75 us before, cycling).
 
+Not fixed: at the crossing ss_cold_1v8 (ss, -40 C, 1.8 V) `make crossings` found no operating point for loop
+at 3 of its 6 points (50 uA and 1 mA at 0 pF, 1 mA at 100 pF); before the clamp all 6 reached theirs through
+the transient fallback. Scratch copies of the failing decks, one change each: the clamp's switch held open,
+the 50 uA point converged without the fallback; switches of 2u/1u, the 50 uA point's fallback converged and
+the 1 mA point's ended in NaN; a 20 MOhm bleed from R2 to VIN, the reverse. So the clamp makes the fallback
+fragile rather than adding a second solution; the cause is not found (listed, crossing-ss_cold_1v8-loop-op).
+
 ## Rejection above 1 MHz
 
 psr_1m (stretch), the rail dip rows and the line record's rows share one cause: above the loop's unity-gain

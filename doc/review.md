@@ -22,7 +22,7 @@ rows, and the model, logic and flow rows below are from the run at 6a7ec16.
 | R11 CI time | signoff/README.md | the whole of .ci/run on 8 cores: 46 min 5 s at d966137 (290 CPU-minutes; the operating-point fallback now runs 60 us), over the 30 minutes aimed at; 28 min 19 s at fccef75, 21 min 20 s at 7dff7cf, 17 min 59 s at 1370c08 |
 | R12 loop seen at the pass gate | loop opens the loop at FB and at the pass gate and prints pm_deg and the UGF of each, and pg_floor_deg (own row pass_gate_floor); zout prints the output impedance's peak and its Q against VOUT's own capacitance (own row output_impedance_q) | with the redesigned pass-gate drive (section below): met, 46.5 deg or more at the pass gate and 58.1 deg or more at FB at every corner, load and capacitance, core extracted; Q of the output impedance 0.94 or less at the 17 points that ran; pass_gate_floor missed (8.86 deg at ff_hot, 50 uA, 100 pF). Before the redesign: 18.5 deg at ss_cold, 1 mA, 100 pF |
 | S1 supply rejection at 100 kHz with a current-sink load | psr with the 10 mA compliant sink of benches/load.spice, fixed tail | 41.2 dB worst (ss_cold); the loop gain is about 22 dB there, and PG follows the rail through the second stage's PMOS mirror, so the pass device's gate-source ripple is 27 dB below the rail's (hand run at ss_cold) |
-| S2 calibration on a slow rail | rampup scenario 4: rail held 20 mV above the analog-ready threshold through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.03 mV at ss_cold (0.19 mV at tt, 0.22 mV at ff_hot); the 100 us ramp result is under R5 |
+| S2 calibration on a slow rail | rampup scenario 4: the rail rises to 1.46 V, past the analog-ready flag's rising threshold, then is held at 1.415 V, between its falling and rising thresholds, through the search, 8 mV planted; scenario 3: 100 us ramp | offset left 0.12 mV at ss_cold (0.50 mV at tt, 0.49 mV at ff_hot); the 100 us ramp result is under R5 |
 
 The cases that the review of the landed circuit added beside R12:
 

@@ -8,46 +8,49 @@ signoff/pending lists what is not met or not built yet; CI prints it before the 
 
 ## Runs and time
 
-The last whole run of `.ci/run` on a clean clone, at commit 95b3608 on 8 cores with an empty HOME and
-../shared beside it, took 58 min 30 s: `signoff run signoff/core.toml` 22 s and `signoff run
-signoff/zamreg.toml -j 8` 3428 s (its faults 435 s); verdicts SIGNOFF PASS for core and SIGNOFF OPEN for
-zamreg, the lock compared (2 of 2). That is over the 30 minutes CI aims at (the limit is 120). For about 6
-minutes near its start one other simulation ran beside it. README.md and doc/datasheet.md are taken from that
-run; `signoff run signoff/zamreg.toml -j 8` on the working tree of the same sources, before the model's sense
-nodes were given their conductance, gave the same table in every row but the three model rows (its model
-bench found no operating point; the model rows of `signoff sim signoff/zamreg.toml model model_line
-line_window --corner tt` on the final sources equal the clean-clone run's).
+The last whole run of `.ci/run` on a clean clone, at commit 5cc2a2b on 8 cores with an empty HOME and
+../shared beside it, took 99 min 29 s: `signoff run signoff/core.toml` 32 s and `signoff run
+signoff/zamreg.toml -j 8` 5876 s (its faults 522 s); verdicts SIGNOFF PASS for core and SIGNOFF OPEN for
+zamreg, the lock compared (2 of 2). For about its first 40 minutes `make crossings` (4 simulations at once)
+and up to three scratch simulations ran beside it on the same 8 cores, so its times are high, and they are not
+a measure of the cells' cost. The landing check's run at 0af948d took 4675 s in all, and the clean-clone run at
+0af948d here 4820 s. README.md and doc/datasheet.md are taken from the 5cc2a2b run. That is over the 30 minutes CI
+aims at (the limit is 120).
 
-The simulations took about 356 CPU-minutes in 159 runs, against 275 at b336308: the same runs, each about
-1.3 times as long. The extracted core now holds the limits' strings, and the transient fallback steps at
-50 ns (it was 100 ns); which of the two costs the time was not looked into. Most of the time is in the
-transient benches that calibrate (rampup, trim, offset, trim_edges, startup, regulate). The time of each run
-is the difference between the modification times of its deck (run.sp) and its log (run.log), or of a command
-bench's command.log.cmd and command.log, under build/signoff/zamreg/spec of the clean clone, read after the run.
+The simulations took about 636 CPU-minutes in 565 runs by the measure below, against 505 in the clean-clone run
+at 0af948d and 356 at 95b3608. Of the 565, aok_threshold's 402 runs of the bias alone (200 samples
+at two corners and the nominal runs) take 31 CPU-minutes. In the clean-clone runs at 0af948d and
+95b3608 the regulator decks ran about 1.3 times as long a run (regulate 188 s against 146 s, iq 54 s against
+34 s); the 19 rppd units of the rail monitor are the likely cost, not measured one at a time. Most of
+the time is in the transient benches that calibrate (rampup, trim, offset, trim_edges, startup, regulate).
+The time of each run is the difference between the modification times of its deck (run.sp) and its log
+(run.log), or of a command bench's command.log.cmd and command.log, under build/signoff/zamreg/spec of the
+clean clone, read after the run.
 
 | bench | runs | mean s | longest s | CPU-min |
 |---|---|---|---|---|
-| rampup | 18 | 289 | 478 | 86.6 |
-| trim | 24 | 163 | 178 | 65.1 |
-| offset | 16 | 182 | 194 | 48.6 |
-| trim_edges | 16 | 118 | 131 | 31.4 |
-| release | 6 | 281 | 299 | 28.1 |
-| loop | 18 | 77 | 171 | 23.1 |
-| startup | 7 | 161 | 173 | 18.8 |
-| zout | 18 | 37 | 78 | 11.1 |
-| line_window | 1 | 465 | 465 | 7.8 |
-| model_line | 1 | 456 | 456 | 7.6 |
-| regulate | 3 | 146 | 147 | 7.3 |
-| model | 1 | 430 | 430 | 7.2 |
-| lstep | 3 | 112 | 114 | 5.6 |
-| vddl_off | 3 | 36 | 40 | 1.8 |
-| aok_low | 3 | 30 | 32 | 1.5 |
-| flow | 1 | 66 | 66 | 1.1 |
-| psr | 6 | 9 | 10 | 0.9 |
-| biasup | 3 | 14 | 15 | 0.7 |
-| iq | 1 | 34 | 34 | 0.6 |
-| cmp_decide | 2 | 10 | 10 | 0.3 |
-| bias_loop | 3 | 6 | 7 | 0.3 |
+| rampup | 22 | 435 | 802 | 159.5 |
+| trim | 24 | 338 | 398 | 135.4 |
+| offset | 16 | 313 | 332 | 83.5 |
+| trim_edges | 16 | 170 | 179 | 45.2 |
+| loop | 18 | 140 | 317 | 42.0 |
+| release | 6 | 363 | 387 | 36.3 |
+| aok_threshold | 402 | 5 | 5 | 30.6 |
+| startup | 7 | 231 | 239 | 27.0 |
+| zout | 18 | 47 | 112 | 14.1 |
+| regulate | 3 | 272 | 294 | 13.6 |
+| line_window | 1 | 678 | 678 | 11.3 |
+| model_line | 1 | 581 | 581 | 9.7 |
+| model | 1 | 560 | 560 | 9.3 |
+| lstep | 3 | 159 | 161 | 8.0 |
+| vddl_off | 3 | 49 | 52 | 2.4 |
+| psr | 6 | 24 | 48 | 2.4 |
+| aok_low | 3 | 38 | 43 | 1.9 |
+| flow | 1 | 75 | 75 | 1.3 |
+| iq | 1 | 56 | 56 | 0.9 |
+| biasup | 3 | 17 | 19 | 0.8 |
+| cmp_decide | 2 | 11 | 11 | 0.4 |
+| bias_loop | 3 | 4 | 4 | 0.2 |
 | ls_switch | 3 | 2 | 2 | 0.1 |
 | cal_bench | 1 | 0 | 0 | 0.0 |
 | cal_reset | 1 | 0 | 0 | 0.0 |
