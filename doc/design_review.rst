@@ -175,12 +175,6 @@ results of those runs are in doc/review.md.
      - high
      - the rail, divided by rppd units, is compared with VREF
      - analog_ready rows at 105 C, nominal and spread; rail_start_hot
-   * - S4: after an overshoot the push drove the pass gate far past where the pass device turns off,
-       so one ss_cold mismatch sample rang three times after the calibration's release and
-       ss_cold_bcs cycled
-     - high
-     - a clamp of the pass gate at a replica of the pass device's gate, on from the release
-     - vout_low and vout_high over mismatch; startup at ss_cold_bcs (make crossings)
 
 The second round's first case (supply rejection at 100 kHz falling to 20 dB with a current sink) did not
 hold: the psr bench uses a 10 mA compliant sink and gives 41 dB at the worst corner, because PG follows the
