@@ -8,49 +8,51 @@ signoff/pending lists what is not met or not built yet; CI prints it before the 
 
 ## Runs and time
 
-The last whole run of `.ci/run` on a clean clone, at commit 5cc2a2b on 8 cores with an empty HOME and
-../shared beside it, took 99 min 29 s: `signoff run signoff/core.toml` 32 s and `signoff run
-signoff/zamreg.toml -j 8` 5876 s (its faults 522 s); verdicts SIGNOFF PASS for core and SIGNOFF OPEN for
-zamreg, the lock compared (2 of 2). For about its first 40 minutes `make crossings` (4 simulations at once)
-and up to three scratch simulations ran beside it on the same 8 cores, so its times are high, and they are not
-a measure of the cells' cost. The landing check's run at 0af948d took 4675 s in all, and the clean-clone run at
-0af948d here 4820 s. README.md and doc/datasheet.md are taken from the 5cc2a2b run. That is over the 30 minutes CI
-aims at (the limit is 120).
+The last whole run of `.ci/run` on a clean clone, at commit 35c1f42 on 8 cores with an empty HOME and
+../shared beside it and nothing else running, took 92 min 47 s: `signoff run signoff/core.toml` 28 s and
+`signoff run signoff/zamreg.toml -j 8` 5475 s (its faults 475 s); verdicts SIGNOFF PASS for core and SIGNOFF
+OPEN for zamreg, the lock compared (2 of 2). The run before it, at 5cc2a2b (the same cells), took 99 min 29 s
+with `make crossings` beside it for its first 40 minutes; README.md and doc/datasheet.md are taken from that
+run, and the two runs' tables agree in every row's worst figure. The landing check's run at 0af948d took 4675 s
+in all, and the clean-clone run at 0af948d here 4820 s. That is over the 30 minutes CI aims at (the limit is
+120).
 
-The simulations took about 636 CPU-minutes in 565 runs by the measure below, against 505 in the clean-clone run
-at 0af948d and 356 at 95b3608. Of the 565, aok_threshold's 402 runs of the bias alone (200 samples
-at two corners and the nominal runs) take 31 CPU-minutes. In the clean-clone runs at 0af948d and
-95b3608 the regulator decks ran about 1.3 times as long a run (regulate 188 s against 146 s, iq 54 s against
-34 s); the 19 rppd units of the rail monitor are the likely cost, not measured one at a time. Most of
-the time is in the transient benches that calibrate (rampup, trim, offset, trim_edges, startup, regulate).
-The time of each run is the difference between the modification times of its deck (run.sp) and its log
-(run.log), or of a command bench's command.log.cmd and command.log, under build/signoff/zamreg/spec of the
-clean clone, read after the run.
+The simulations took about 591 CPU-minutes in 565 runs by the measure below, against 505 in the clean-clone
+run at 0af948d: 1.17 times. The benches that hold the pass-gate clamp grew by 1.12 to 1.22 times (trim 1.22,
+offset 1.19, rampup 1.15, release 1.17, loop 1.12), and aok_threshold, the bias alone without the clamp, by
+1.18 times (32.2 against 27.3 CPU-minutes), so the growth is the machine's between the two runs rather than
+the clamp's. Of the 565 runs, aok_threshold's 402 runs of the bias alone take 32 CPU-minutes. In the
+clean-clone runs at 0af948d and 95b3608 the regulator decks ran about 1.3 times as long a run (regulate 188 s
+against 146 s, iq 54 s against 34 s); the 19 rppd units of the rail monitor are the likely cost, not measured
+one at a time. Most of the time is in the transient benches that calibrate (rampup, trim, offset, trim_edges,
+startup, regulate). The time of each run is the difference between the modification times of its deck
+(run.sp) and its log (run.log), or of a command bench's command.log.cmd and command.log, under
+build/signoff/zamreg/spec of the clean clone, read after the run.
 
 | bench | runs | mean s | longest s | CPU-min |
 |---|---|---|---|---|
-| rampup | 22 | 435 | 802 | 159.5 |
-| trim | 24 | 338 | 398 | 135.4 |
-| offset | 16 | 313 | 332 | 83.5 |
-| trim_edges | 16 | 170 | 179 | 45.2 |
-| loop | 18 | 140 | 317 | 42.0 |
-| release | 6 | 363 | 387 | 36.3 |
-| aok_threshold | 402 | 5 | 5 | 30.6 |
-| startup | 7 | 231 | 239 | 27.0 |
-| zout | 18 | 47 | 112 | 14.1 |
-| regulate | 3 | 272 | 294 | 13.6 |
-| line_window | 1 | 678 | 678 | 11.3 |
-| model_line | 1 | 581 | 581 | 9.7 |
-| model | 1 | 560 | 560 | 9.3 |
-| lstep | 3 | 159 | 161 | 8.0 |
-| vddl_off | 3 | 49 | 52 | 2.4 |
-| psr | 6 | 24 | 48 | 2.4 |
-| aok_low | 3 | 38 | 43 | 1.9 |
-| flow | 1 | 75 | 75 | 1.3 |
-| iq | 1 | 56 | 56 | 0.9 |
-| biasup | 3 | 17 | 19 | 0.8 |
-| cmp_decide | 2 | 11 | 11 | 0.4 |
-| bias_loop | 3 | 4 | 4 | 0.2 |
+| rampup | 22 | 402 | 685 | 147.3 |
+| trim | 24 | 257 | 273 | 102.6 |
+| offset | 16 | 281 | 291 | 74.9 |
+| trim_edges | 16 | 182 | 190 | 48.4 |
+| release | 6 | 399 | 412 | 39.9 |
+| loop | 18 | 130 | 294 | 39.1 |
+| aok_threshold | 402 | 5 | 6 | 32.2 |
+| startup | 7 | 244 | 255 | 28.5 |
+| zout | 18 | 53 | 117 | 16.0 |
+| line_window | 1 | 660 | 660 | 11.0 |
+| model_line | 1 | 634 | 634 | 10.6 |
+| regulate | 3 | 208 | 213 | 10.4 |
+| model | 1 | 605 | 605 | 10.1 |
+| lstep | 3 | 179 | 184 | 9.0 |
+| psr | 6 | 26 | 54 | 2.6 |
+| vddl_off | 3 | 49 | 52 | 2.5 |
+| aok_low | 3 | 43 | 45 | 2.1 |
+| flow | 1 | 77 | 77 | 1.3 |
+| iq | 1 | 59 | 59 | 1.0 |
+| biasup | 3 | 18 | 19 | 0.9 |
+| cmp_decide | 2 | 12 | 12 | 0.4 |
+| bias_loop | 3 | 5 | 5 | 0.3 |
 | ls_switch | 3 | 2 | 2 | 0.1 |
 | cal_bench | 1 | 0 | 0 | 0.0 |
 | cal_reset | 1 | 0 | 0 | 0.0 |
