@@ -33,12 +33,12 @@ XMU2 PG CALB VIN VIN sg13_hv_pmos w=10u l=0.45u ng=2
 * MPR is a 1/20 replica of the pass device at 0.31 uA, so R1 is the gate voltage at which the pass device
 * carries about 6 uA, a tenth of its least current in regulation (50 uA load and the divider's 10 uA);
 * MCR drops R2 one source-gate voltage below it. MCL, 25 times MCR, sinks from PG only once PG rises
-* above R1 (7.8 uA at R1, about a tenth of that at rest at 50 uA). After the load is released or the
-* output overshoots, the push drove PG up to 1.2 to 1.4 V, far past where the pass device turns off, and the
-* output then fell at the load's rate for the 0.5 to 1 us that PG took to come back; one ss_cold mismatch
-* sample rang through three such cycles after the calibration's release (doc/design-notes.md, the
-* pass-gate clamp). At the release MCL also brings PG from VIN down to R1 within tens of ns. While
-* calibrating or off, MCE1-MCE2 open its drain, so that MU1-MU2 hold PG at VIN without a fight.
+* above R1 (7.8 uA at R1; at rest at 50 uA, from the subthreshold slope, not simulated, under 1 uA). After
+* the load is released or the output overshoots, the push drove PG up to 1.2 to 1.4 V, far past where the
+* pass device turns off, and the output then fell at the load's rate for the 0.5 to 1 us that PG took to
+* come back; one ss_cold mismatch sample rang through three such cycles after the calibration's release
+* (doc/design-notes.md, the pass-gate clamp). While calibrating or off, MCE1-MCE2 open MCL's drain, so
+* that MU1-MU2 hold PG at VIN without a fight.
 XMPI ID IB_DFC VIN VIN sg13_hv_pmos w=1u l=1u ng=1
 XMND ID ID VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMNS R2 ID VSS VSS sg13_hv_nmos w=1u l=1u ng=1

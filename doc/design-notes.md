@@ -317,8 +317,7 @@ Tried on scratch copies of the sample-6 deck (same die, extra elements appended 
 
 Built (cells/pass.spice): the clamp, switched on only while enabled and not calibrating. A 1/20 replica of
 the pass device at 0.31 uA (from the damping stage's bias) sets R1, the gate voltage at which the pass device
-carries about 6 uA; MCL, from PG, sinks only once PG rises above R1. At the release it also brings PG down
-from VIN within tens of ns. Runs, core extracted:
+carries about 6 uA; MCL, from PG, sinks only once PG rises above R1. Runs, core extracted:
 - trim, ss_cold, 24 samples: all settled, 1.1974 to 1.2027 V;
 - trim, 8 samples: ss_cold 1.1982 to 1.2017 V, ff_hot 1.1964 to 1.2009 V;
 - loop, ff_hot: phase margin 46.18 deg or more (45.97 before), pass-gate floor 12.71 deg (13.32 before);
@@ -329,8 +328,8 @@ Not fixed: at the crossing ss_cold_1v8 (ss, -40 C, 1.8 V) `make crossings` found
 at 3 of its 6 points (50 uA and 1 mA at 0 pF, 1 mA at 100 pF); before the clamp all 6 reached theirs through
 the transient fallback. Scratch copies of the failing decks, one change each: the clamp's switch held open,
 the 50 uA point converged without the fallback; switches of 2u/1u, the 50 uA point's fallback converged and
-the 1 mA point's ended in NaN; a 20 MOhm bleed from R2 to VIN, the reverse. So the clamp makes the fallback
-fragile rather than adding a second solution; the cause is not found (listed, crossing-ss_cold_1v8-loop-op).
+the 1 mA point's ended in NaN; a 20 MOhm bleed from R2 to VIN, the reverse. Whether the clamp adds a second
+solution or only makes the fallback fragile was not found (listed, crossing-ss_cold_1v8-loop-op).
 
 ## Rejection above 1 MHz
 
