@@ -21,6 +21,7 @@ DRIFT_RUNS = ROOT / "build/drift"
 CROSSINGS = {
     "ss_cold_1v8": "slow MOS when cold at the highest rail",
     "ff_hot_1v5": "fast MOS when hot at the lowest rail",
+    "ff_cold_1v8": "fast MOS when cold at the highest rail, with fast (bcs) rppd and MIM",
     "ss_cold_bcs": "slow MOS against fast (bcs) rppd and MIM, at the rail and temperature of ss_cold",
     "ff_hot_wcs": "fast MOS against slow (wcs) rppd and MIM, at the rail and temperature of ff_hot",
 }
