@@ -26,7 +26,7 @@ XLOAD VOUT 0 load iload=1m cload=100p
 XPLANT VREF xreg.xreg.xcore.xea_inb planted_offset planted={planted}
 
 .control
-save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0 @n.xreg.xreg.xcore.x144.nsg13_hv_pmos[ids]
+save VOUT VREF xreg.fb VDDL T4 T3 T2 T1 T0 @n.xreg.xreg.xcore.x9.nsg13_hv_pmos[ids]
 * Operating point at ss_cold: the transient's own op falls back to a transient op for some planted values
 * (doc/design-notes.md, operating points).
 tran 5n 14u
@@ -46,10 +46,10 @@ print code_from_rail
 
 * beside the residue, at either end of the code (R15): the signed input error and the second stage's
 * push into PG, whose balance against the pull sets N1 and so the offset that the code must cancel (the
-* extracted core holds MP4 as two 5u fingers; x144 is one in the extraction of the core as drawn
+* extracted core holds MP4 as two 5u fingers; x9 is one in the extraction of the core as drawn
 * now, and a redrawn core renumbers them: tests/test_extracted_names.py checks)
 let fb_minus_vref_mv = 1000*(fb - vref)
-let push = 2e6*abs(@n.xreg.xreg.xcore.x144.nsg13_hv_pmos[ids])
+let push = 2e6*abs(@n.xreg.xreg.xcore.x9.nsg13_hv_pmos[ids])
 meas tran ss_push_ua avg push from=12u to=14u
 print fb_minus_vref_mv
 .endc

@@ -80,10 +80,12 @@ XMKSB10 MKSB_9 D8 MKSB_10 VSS sg13_hv_nmos w=1u l=1u ng=1
 XMKSB11 MKSB_10 D8 MKSB_11 VSS sg13_hv_nmos w=1u l=1u ng=1
 XMKSB12 MKSB_11 D8 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
-* replica sink: M4's own 40 uA taken from PG by 128 fingers of MN8, so the second stage carries only
-* the difference between M4 and its copy (M4 runs 14 to 19 % below it: MN4S's drain sits at PG,
-* 0.4 to 1.5 V, where MN8's is at 0.64 V)
-XMN4S PG D8 VSS VSS sg13_hv_nmos w=128u l=1u ng=128
+* replica sink: M4's quiescent current taken from PG by 104 fingers of MN8 (13/16 of M4's 128), so the
+* second stage carries only the difference. M4 carries 74 to 92 % of 128 MN8 fingers' current (MN4S's
+* drain sits at PG, 0.4 to 1.5 V, where MN8's is at 0.64 V). With 128 fingers the push fed the 5 to
+* 11 uA of difference at 50 uA, which starved the pull mirror's input MNX (0.18 uA at ff, -40 C, 1.8 V)
+* and put its pole at X near the pass-gate loop's crossover: 38.4 deg of margin at 50 uA, 10 pF.
+XMN4S PG D8 VSS VSS sg13_hv_nmos w=104u l=1u ng=104
 
 * push limit: when M4 carries more than about 1.2 to 1.3 times its quiescent current, the excess is fed
 * back into G4 with a gain of 4

@@ -175,6 +175,11 @@ results of those runs are in doc/review.md.
      - high
      - the rail, divided by rppd units, is compared with VREF
      - analog_ready rows at 105 C, nominal and spread; rail_start_hot
+   * - S4: at 50 uA, 5 to 20 pF, the pass-gate margin fell to 38.4 deg (ff, -40 C): the replica sink's
+       excess starved the pull mirror
+     - high
+     - sink of 104 fingers, MP7 2.5 times MP6
+     - phase_margin_mid_cap, crossing ff_cold_1v8
 
 The second round's first case (supply rejection at 100 kHz falling to 20 dB with a current sink) did not
 hold: the psr bench uses a 10 mA compliant sink and gives 41 dB at the worst corner, because PG follows the

@@ -35,15 +35,15 @@ MN3 = (10, 1, 2)      # second_stage.spice XMN3, in the mirror's finger, half on
 MN3B = (15, 1, 3)     # second_stage.spice XMN3B, in the mirror's finger, left of MN3
 MP3 = (5, 0.5, 1)     # second_stage.spice XMP3, push mirror input
 MP4 = (10, 0.5, 2)    # second_stage.spice XMP4, in MP3's finger either side of it
-MP6 = (10, 2, 1)      # second_stage.spice XMP6
-MP7 = (20, 2, 2)      # second_stage.spice XMP7, in MP6's finger either side of it
+MP6 = (10, 2, 2)      # second_stage.spice XMP6
+MP7 = (25, 2, 5)      # second_stage.spice XMP7, in MP6's finger either side of it
 MNX = (2, 0.5, 2)     # second_stage.spice XMNX, pull mirror input
 MN5 = (6, 0.5, 6)     # second_stage.spice XMN5, in MNX's finger, common centroid with it
 MP8 = (16, 1, 2)      # dfc.spice XMP8
 MP9 = (16, 1, 2)      # dfc.spice XMP9, in MP8's finger, common centroid
 MN8 = (16, 1, 16)     # dfc.spice XMN8, half on each side of the MKS and MLR chains
 M4 = (128, 1, 128)    # dfc.spice XM4, half on each side of the MKD, MLS and MUS chains
-MN4S = (128, 1, 128)  # dfc.spice XMN4S, half on each side of MN8
+MN4S = (104, 1, 104)  # dfc.spice XMN4S, half on each side of MN8
 # strings: (w, l, n), n devices in series, each sharing a diffusion with the next
 MKD = (1, 1, 12)      # dfc.spice XMKDA1..12 XMKDB1..12: two strings VIN to G4, one at the outer end of
                       #   each of M4's two chains
@@ -383,7 +383,11 @@ nmisc = Group("nmisc", "nmosHV", "VSS",
 # by U's trunk up to its line, MUM's U goes there along the MN4S row.
 assert MUS[2] == 2 and MLS_STRINGS % 2 == 0 and MKD[2] == MKS[2]
 p_dummy = (M4[0] / M4[2], M4[1], 1) + ("VIN",) * 3
-n_dummy = (MN4S[0] / MN4S[2], MN4S[1], 1) + ("VSS",) * 3
+# MN4S's row is drawn 128 fingers wide, M4's width, with 13 dummy fingers at each end (its own 104 and
+# one dummy a side before), so that the two rows' trunks and Cm2 keep their places
+MN4S_ROW = 128
+n_dummy = (MN4S[0] / MN4S[2] * (1 + (MN4S_ROW - MN4S[2]) // 2), MN4S[1],
+           1 + (MN4S_ROW - MN4S[2]) // 2) + ("VSS",) * 3
 m4_chain = strings(MKD, 1, "G4", "VIN") + strings(MLS, MLS_STRINGS // 2, "VIN", "S")[1:] + ["T"]
 mks_chain = strings(MKS, 1, "G4", "VSS")
 m4_left, m4_right = chain(MKD, "G4", m4_chain), chain(MKD, "G4", m4_chain[::-1])

@@ -331,6 +331,45 @@ the 50 uA point converged without the fallback; switches of 2u/1u, the 50 uA poi
 the 1 mA point's ended in NaN; a 20 MOhm bleed from R2 to VIN, the reverse. Whether the clamp adds a second
 solution or only makes the fallback fragile was not found (listed, crossing-ss_cold_1v8-loop-op).
 
+## The pass-gate margin inside the capacitance range
+
+The locked phase_margin row and the loop bench swept 0 and 100 pF only, and `make crossings` never ran fast
+transistors at -40 C. The row phase_margin_mid_cap (50 uA with 5, 10 and 20 pF) and the crossing ff_cold_1v8
+(ff, bcs, -40 C, 1.8 V) showed the pass-gate break below 45 deg inside the range, core extracted: 44.26 deg
+at ff_hot, 5 pF (44.62 at 10 pF); at ff_cold_1v8 38.43 deg at 10 pF, 39.49 at 5 pF, 38.94 at 20 pF and
+43.66 at 0 pF, with its crossover at 9 to 13 MHz. The FB break kept 75.8 deg or more there.
+
+Where the phase goes: scratch copies of the loop deck at ff_cold_1v8, 50 uA, 10 pF, each with one element
+added that has no DC path, so that the operating point stays (margin against 38.43 deg):
+- X, the pull mirror's input: 20 fF more, 35.25 deg; 20 fF and 40 fF less, 42.62 and 47.83 deg; MNX's
+  conductance doubled, with MN5's copy of it so that the pull's gain at low frequency stays, 48.54 deg, and
+  four times, 50.97 deg;
+- 0.2 mS more at PG, 45.71 deg; the second stage's transconductance 0.2 mS less, 42.81 deg, 0.2 mS more,
+  34.52 deg; PG 0.5 pF more, 37.46 deg; Cp 1 pF more, 40.44 deg; Cm1 1 pF more, 39.00 deg; D3 10 fF less,
+  38.59 deg.
+At that point MNX carried 0.18 uA (gm 6.2 uS) against X's 47 fF (the admittance of X at 30 to 100 MHz): a
+pole near 21 MHz, beside the 9 MHz crossover. MNX gets MP7's current less 1.5 copies of MN3, and the replica
+sink took 42.7 uA from PG where M4 gave 31.5: the push fed the difference, and the larger MN3 current left
+MNX almost nothing (0.96 uA at tt, 0.78 at ss_cold, 1.18 at ff_hot, the same point). M4 carries 74 to 92 % of
+128 MN8 fingers' current over the three corners and ff_cold_1v8, least at light load, where PG is highest.
+
+Attempts, core extracted (the first and the last built and redrawn, the others on scratch copies):
+1. MN4S 104 fingers: MNX 1.65 to 5.4 uA, the pass-gate break 49.05 deg or more over 35 points (50 uA to
+   20 mA, 0 to 100 pF) at ff_cold_1v8 and 46.63 at ff_hot (50 uA, 100 pF; 46.83 before), iq 116.1 uA; but
+   the 1 to 10 mA step dipped 97.5 mV at ss_cold against 80 (68.4 at tt, 60.9 at ff_hot; 67.7, 52.5 and 48.0
+   before). The second stage's rest current, and with it its gain, had fallen with the sink's excess: N1
+   fell to 0.615 V in the step where it had fallen to 0.68.
+2. On 1: 116 fingers, 79.1 mV at ss_cold. A current of 1.25 uA into X with three times it pushed into PG
+   (128 fingers, the second stage's balance kept): 68.5 mV, but 45.62 deg at ff_cold_1v8, 10 pF and 46.13 at
+   ff_hot, 5 pF; the same on 1: 99.6 mV, so X does not set the step. An NMOS from the push limit's S to PG
+   (12 1u/1u fingers, 0.75 of M4's excess over its bound): 78.3 mV; 6u/0.5u with 12.5 % more current in
+   MP7: 66.2 mV, 49.09 deg at ff_cold_1v8, 10 pF. Not built: the model has no such path.
+3. On 1, MP7's current raised by an ideal source, 30 %: 65.5 mV at ss_cold and 51.5 at tt, the pass-gate
+   break 47.0 to 47.7 deg at the four lowest points of 1.
+
+Built: MN4S 104 fingers (drawn in its row of 128, 12 more dummy fingers at each end) and MP7 2.5 times MP6
+(25u/2u in five fingers of MP6's 5 um), runs below.
+
 ## Rejection above 1 MHz
 
 psr_1m (stretch), the rail dip rows and the line record's rows share one cause: above the loop's unity-gain
