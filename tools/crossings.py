@@ -28,7 +28,7 @@ CROSSINGS = {
 
 # block, bench, --at settings, the points it runs; longest first, so that two workers end together
 BENCHES = [
-    ("loop", "loop", [], "its six load points"),
+    ("loop", "loop", [], "its nine load points"),
     ("amplifier and regulation", "regulate", [], "10 mA"),
     ("start-up", "startup", ["iload=5e-05"], "50 uA only, the slower of its two loads"),
     ("trim", "trim_edges", ["planted=-0.0155"], "-15.5 mV planted only, the widest offset inside the range"),

@@ -33,7 +33,7 @@ SOURCE_OF_BENCH = {"model": "model", "model_line": "model", "cal_bench": "RTL", 
 EXTRACTED_MARK = re.compile(r"^\*\s*core, extracted", re.MULTILINE)
 
 # loop points shown: corner, load, capacitance
-LOOP_POINTS = [("tt", 1e-3, 1e-10), ("ss_cold", 1e-3, 1e-10), ("ff_hot", 5e-5, 1e-10), ("tt", 2e-2, 0.0)]
+LOOP_POINTS = [("tt", 1e-3, 1e-10), ("ff_hot", 5e-5, 1e-11), ("ff_hot", 5e-5, 1e-10), ("tt", 2e-2, 0.0)]
 STARTUP_LOGIC_RUN = "tt_iload_0.02"
 
 # calibration sequence, in clocks of the 4 MHz clock (rtl/zamreg_cal.sv)
@@ -827,9 +827,9 @@ def loop_section(record):
         lines.append(f"| {label} | {si(fb[0], 'Hz')} | {fmt(fb[1])} | {si(pg[0], 'Hz')} | {fmt(pg[1])} | "
                      f"{fmt(figure(figures, 'pg_floor_deg', log))} |")
     caption = caption_of(record, "Loop gain magnitude and phase at both breaks, extracted core, at four of the "
-                                 "eighteen loop points: the typical, the least margin (ss_cold, 1 mA, 100 pF), the "
-                                 "lightest load at ff_hot, and the heaviest load without capacitance. The dots "
-                                 "mark the crossings in the table.")
+                                 "twenty-seven loop points: the typical, the lightest load at ff_hot with 10 pF "
+                                 "(the middle of the capacitance range) and with 100 pF, and the heaviest load "
+                                 "without capacitance. The dots mark the crossings in the table.")
     text = f"""## Loop gain
 
 The loop bench opens the loop twice by double injection: at the amplifier's FB gate, and at the pass

@@ -14,7 +14,7 @@ are simulated as schematics. A Verilog-A model (model/zamreg.va) is fitted at ea
 these cells and carries a 1 ms record of logic switching noise on the rail; the calibration logic has its own
 self-checking bench and reset test in Icarus and goes through the kit's stock OpenROAD flow; doc/datasheet.md
 is built from the last sign-off run by `make datasheet`. The pass-gate drive meets the phase margin at both
-loop breaks, the load step, the start-up and the output after calibration at every corner; a push limit and a
+loop breaks over the whole load and capacitance range (5 to 20 pF included), the load step, the start-up and the output after calibration at every corner; a push limit and a
 return limit in the damping stage bound its large-signal current, their thresholds drawn large enough to hold
 over mismatch. The analog-ready flag compares the rail, divided by rppd units, with VREF, so it rises near
 1.44 V at every process, passive corner and temperature, and stays under 1.46 V over mismatch, below the lowest
@@ -70,29 +70,30 @@ samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1978 V | tt | met, extracted |
+| Output after enable and trim, 10 mA, tt | 1.182 to 1.218 V | 1.1977 V | tt | met, extracted |
 | Output after enable and trim, 10 mA, every corner | 1.182 to 1.218 V | 1.1977 V | ss_cold | met, extracted |
-| Lowest output after trim, 50 uA to 20 mA, 8 samples a corner | at least 1.182 V | 1.1964 V | ff_hot sample 7 | met, extracted |
-| Highest output after trim, 50 uA to 20 mA, 8 samples a corner | at most 1.218 V | 1.2020 V | tt sample 7 | met, extracted |
-| Input-referred offset after trim, 16 samples | at most 2 mV | 0.93 mV | tt sample 3 | met, extracted |
-| Offset before trim, mid-scale code (printed) | none | 5.87 mV | tt sample 1, 16 samples | measured, extracted |
-| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 46.2 deg (pass gate) | ff_hot, 50 uA, 0 pF | met, extracted |
-| Supply rejection at DC, 10 mA | at least 50 dB | 66.3 dB | ff_hot | met, extracted |
-| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 37.6 dB | ss_cold | met, extracted |
+| Lowest output after trim, 50 uA to 20 mA, 8 samples a corner | at least 1.182 V | 1.1964 V | ff_hot sample 3 | met, extracted |
+| Highest output after trim, 50 uA to 20 mA, 8 samples a corner | at most 1.218 V | 1.2017 V | ss_cold sample 2 | met, extracted |
+| Input-referred offset after trim, 16 samples | at most 2 mV | 0.61 mV | tt sample 14 | met, extracted |
+| Offset before trim, mid-scale code (printed) | none | 2.32 mV (11.42 mV the largest) | tt sample 1, 16 samples | measured, extracted |
+| Phase margin, 50 uA to 20 mA, 0 to 100 pF, loop opened at FB and at the pass gate | at least 45 deg | 47.4 deg (pass gate) | ff_hot, 50 uA, 100 pF | met, extracted |
+| Phase margin, both breaks, 50 uA with 5, 10 and 20 pF (own row phase_margin_mid_cap) | at least 45 deg | 47.5 deg (pass gate) | ff_hot, 50 uA, 10 pF | met, extracted |
+| Supply rejection at DC, 10 mA | at least 50 dB | 65.5 dB | ff_hot | met, extracted |
+| Supply rejection at 100 kHz, 10 mA | at least 26 dB | 37.5 dB | ss_cold | met, extracted |
 | Supply rejection at 1 MHz, 10 mA (stretch) | at least 20 dB | 10.9 dB | ss_cold | missed, extracted |
-| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 67.7 mV (52.5 mV at tt) | ss_cold | met, extracted |
+| Load-step undershoot, 1 to 10 mA in 1 us, 100 pF | at most 80 mV | 68.9 mV (53.6 mV at tt) | ss_cold | met, extracted |
 | Start-up from enable to within 1 %, calibration included | at most 20 us | 10.6 us | ss_cold, 20 mA | met, extracted |
 | Bias start-up to within 5 % | at most 3 us | 1.00 us | ss_cold | met, extracted |
-| Quiescent current, clock stopped | at most 130 uA | 120.0 uA | tt | met, extracted |
-| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 67.6 dB | ss_cold, 20 mA | met, extracted |
+| Quiescent current, clock stopped | at most 130 uA | 122.3 uA | tt | met, extracted |
+| Core alone: gain from FB to PG at 10 Hz (signoff/core.toml) | at least 50 dB | 67.4 dB | ss_cold, 20 mA | met, extracted |
 | Core drawn: DRC, LVS, planted layout fault (signoff/core.toml) | clean, matched, caught | 320 x 78 um | | SIGNOFF PASS |
-| Model's load-step undershoot against the transistors' (57.3 against 52.9 mV) | at most 20 % | 8.2 % | tt | met, model against extracted |
+| Model's load-step undershoot against the transistors' (58.0 against 54.1 mV) | at most 20 % | 7.2 % | tt | met, model against extracted |
 | Model's output at 1 mA, mid-scale code (own row model_output) | 1.182 to 1.218 V | 1.1980 V | tt | met, model |
 | Model: worst output deviation over 1 ms of logic switching noise on the rail, 10 mA, 100 pF | at most 18 mV | 38.2 mV | tt | **missed**, model |
 | Transistors on the record's worst 20 us (own row line_window_transistors; model 36.6 mV) | at most 18 mV | 31.8 mV | tt | **missed**, extracted |
-| Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.024 % | tt | met, extracted |
+| Load release 20 mA to 50 uA and back, 100 ns and 1 us edges, 0 and 100 pF (own row load_release) | at most 1 % | 0.021 % | ff_hot | met, extracted |
 | Analog-ready threshold, rising, 105 C, 200 samples (own row analog_ready_rising_spread) | 1.30 to 1.47 V | 1.4533 V | ss_cold transistors and passives, 105 C, sample 87 | met, schematic (bias) |
-| Output after rail ramps at 105 C and 1.5 V, monitor planted 30 mV high (own row rail_start_hot) | 1.182 to 1.218 V | 1.1977 V | ss_cold transistors and passives, 105 C, case 7 | met, extracted |
+| Output after rail ramps at 105 C and 1.5 V, monitor planted 30 mV high (own row rail_start_hot) | 1.182 to 1.218 V | 1.1976 V | ss_cold transistors and passives, 105 C, case 7 | met, extracted |
 | Calibration logic's own bench: failed checks | 0 | 0 | Icarus | met, RTL |
 | Reset test: unknown outputs after reset | 0 | 0 | Icarus | met, RTL |
 | Stock flow: routing DRC, antenna and unrouted nets | 0 | 0 | ihp-sg13g2 | met, flow |
@@ -101,7 +102,8 @@ samples where the row has them.
 
 The pass-gate drive follows the revised plan: the damping stage is a PMOS from the rail with Cm2 to its gate,
 which is held by two strings of twelve of its own fingers (1/768), its quiescent current is taken from the pass
-gate by a replica sink, and the second stage is class AB (pull mirrored 3 times, 30 uA at most). Below its
+gate by a replica sink of 104 bias fingers against its 128 (it carries 74 to 92 % of their current), and the
+second stage is class AB (pull mirrored 3 times, 37.5 uA at most, its mirror's input 2 to 7 uA at rest). Below its
 corner (near 20 kHz) the damping stage would act as a Miller capacitance of about 3 nF on the pass gate and
 push several times its quiescent current against every fast fall; a push limit (a sense copy of M4 against a
 fixed sink, the excess fed back into its gate) holds M4 near 1.2 to 1.3 times its current, and a return limit
@@ -112,10 +114,11 @@ onsets to 1.11 to 1.45 and 0.46 to 0.78 times M4's current at rest over mismatch
 the pass cell, at a 1/20 replica of the pass device's gate, sinks from the pass gate only once it rises past
 where the pass device carries about 6 uA, from the calibration's release on; without it one ss_cold mismatch
 sample rang three times after the release, and the crossing ss_cold_bcs cycled.
-Small-signal: 46.2 deg or more at the pass-gate break, the pass-gate floor 12.7 deg or more, supply rejection at
-100 kHz 37.6 dB, and the output impedance's peak 0.93 of the output capacitance's reactance or less at every
-point. Large-signal: the 1 to 10 mA step dips 67.7 mV at ss_cold, start-up takes 10.6 us, and every load release
-settles within 0.024 %. What is not met: the rail's 50 ns edges reach the output (rail dip rows, psr_1m, the
+Small-signal: 47.4 deg or more at the pass-gate break at every load and capacitance of the rows (47.5 deg at
+50 uA, 10 pF), the pass-gate floor 12.5 deg or more, supply rejection at 100 kHz 37.5 dB, and the output
+impedance's peak 0.89 of the output capacitance's reactance or less at every
+point. Large-signal: the 1 to 10 mA step dips 68.9 mV at ss_cold, start-up takes 10.6 us, and every load release
+settles within 0.021 %. What is not met: the rail's 50 ns edges reach the output (rail dip rows, psr_1m, the
 line record); and below the 50 uA minimum load the loop relaxed after the calibration's release before the
 limits were drawn in strings (not rerun). doc/design-notes.md
 records the attempts and doc/design_review.rst the review's findings D1 to D11 with what was built for each.
@@ -126,7 +129,7 @@ The 1 to 10 mA load step of the transistors and the fitted model at tt, from the
 doc/datasheet.md (its header names it).
 
 The model, with both limits and their delays in its equations, follows the transistors on the load step within
-8.2 % at tt. Through the 1 ms record of logic switching noise on the rail the model's output moves 38.2 mV, and
+7.2 % at tt. Through the 1 ms record of logic switching noise on the rail the model's output moves 38.2 mV, and
 the transistors on the record's worst 20 us move 31.8 mV (the model 36.6 mV on the same window): the rail's
 rings at the clock's edges reach the output, as the supply rejection at 1 MHz (10.9 dB) shows. The planted faults are caught: the pair's polarity
 (regulate), the divider's middle unit at half length (through the model's fit, row model_output), the logic's
@@ -134,13 +137,14 @@ decision read in the strobe clock (its own bench), and a dropped via under Cm2's
 (LVS).
 
 The project's own rows are in the same run's table. Missed and listed besides the above: rail_dip_output_low
-and _high (1.1491 and 1.2548 V at ss_cold during a 100 mV rail dip with 50 ns edges; the code is kept). The core's own
+and _high (1.1496 and 1.2437 V at ss_cold during a 100 mV rail dip with 50 ns edges; the code is kept). The core's own
 configuration (signoff/core.toml) gives SIGNOFF PASS. The verdict of the zamreg run is SIGNOFF OPEN: everything
 that failed is on signoff/pending. Only SIGNOFF PASS is signed off.
 
-make crossings (outside CI) ran on the present cells (doc/crossings.md): every row is met at the four
-crossings (startup at ss_cold_bcs 9.84 us, 28.75 us before the pass-gate clamp), but loop at ss_cold_1v8 has no
-figure: ngspice finds no operating point at 3 of its 6 points (listed). make drift last ran before the rail
+make crossings (outside CI) ran on the present cells (doc/crossings.md): every row is met at the five
+crossings, the phase margin at ff, -40 C, 1.8 V (ff_cold_1v8) with 46.9 deg or more (38.4 deg before the replica
+sink was matched to M4), but loop at ss_cold_1v8 has no figure at 4 of its 9 points: ngspice finds no
+operating point there (listed), nor at 6 of 9 at ff, -40 C, 1.5 V in a scratch run (listed). make drift last ran before the rail
 monitor and the clamp; the trim then held from -40 to 105 C.
 
 ![core layout](doc/core_layout.png)

@@ -19,9 +19,9 @@ amplifier inputs to the reference and trims the amplifier's offset by a successi
 comparator. Then it closes the loop and holds the code until enable falls. Every analog device is an sg13_hv
 device, rppd or MIM capacitor, and only the logic uses lv devices.
 
-All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at commit 5cc2a2b, the HEAD
+All figures below come from one sign-off run, `signoff run signoff/zamreg.toml`, at commit ea1ad24, the HEAD
 of the checkout that ran it, whose files match all 45 tracked inputs that report.json records by hash, on
-2026-12-27 04:15 UTC (run folder build/signoff/zamreg of the checkout /work/cirun/main), except the curves
+2026-12-27 11:23 UTC (run folder build/signoff/zamreg of the checkout /work/cirun/main), except the curves
 whose captions name another run. Its verdict was SIGNOFF OPEN. The core (amplifier, second stage, damping
 stage, Cm1 and Cm2) is drawn, and every regulator bench simulates its Magic extraction (capacitance only) with
 the bias, pass device, trim DAC, comparator and level shifters as schematics. The tables call that "extracted
@@ -90,24 +90,24 @@ has no figures.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Output after enable and trim at 10 mA, typical corner | tt | 1.1978 | 1.1978 | 1.1978 | V | 1.182 to 1.218 | met | extracted core |
-| Output after enable and trim at 10 mA, every corner | tt, ss_cold, ff_hot | 1.1977 | 1.1978 | 1.1979 | V | 1.182 to 1.218 | met | extracted core |
-| Lowest output after trim, load 50 uA to 20 mA | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1964 | 1.1973 to 1.1996 | 1.201 | V | at least 1.182 | met | extracted core |
-| Highest output after trim, load 50 uA to 20 mA | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1976 | 1.1983 to 1.202 | 1.202 | V | at most 1.218 | met | extracted core |
-| Lowest output after trim, within 0.75 % | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1964 | 1.1973 to 1.1996 | 1.201 | V | at least 1.191 | met (stretch) | extracted core |
-| Highest output after trim, within 0.75 % | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1976 | 1.1983 to 1.202 | 1.202 | V | at most 1.209 | met (stretch) | extracted core |
-| Input-referred offset after trim, absolute | tt, ss_cold, ff_hot; 16 mismatch samples | 0.0096 | 0.0096 to 0.9257 | 0.9257 | mV | at most 2 | met | extracted core |
-| Input-referred offset before trim (mid-scale code), absolute | tt, ss_cold, ff_hot; 16 mismatch samples | 0.0243 | 0.0243 to 6.6234 | 6.6234 | mV | none | measured (stretch) | extracted core |
-| Loop phase margin, load 50 uA to 20 mA, 0 to 100 pF | tt, ss_cold, ff_hot; load 50 uA, 1 mA, 20 mA; capacitance 0 pF, 100 pF | 46.176 | 49.687 to 83.4 | 88.825 | deg | at least 45 | met | extracted core |
-| Supply rejection at DC, 10 mA | tt, ss_cold, ff_hot; load 10 mA; capacitance 0 pF, 100 pF | 66.285 | 67.325 | 67.325 | dB | at least 50 | met | extracted core |
-| Supply rejection at 100 kHz, 10 mA | tt, ss_cold, ff_hot; load 10 mA; capacitance 0 pF, 100 pF | 37.585 | 43.743 to 43.744 | 47.088 | dB | at least 26 | met | extracted core |
-| Supply rejection at 1 MHz, 10 mA | tt, ss_cold, ff_hot; load 10 mA; capacitance 0 pF, 100 pF | 10.87 | 13.901 to 13.943 | 16.075 | dB | at least 20 | missed (stretch) | extracted core |
-| Undershoot, load 1 to 10 mA with 1 us edges into 100 pF | tt, ss_cold, ff_hot | 47.994 | 52.466 | 67.732 | mV | at most 80 | met | extracted core |
-| Enable to within 1 % of the final output, calibration included | tt, ss_cold, ff_hot; load 50 uA, 20 mA | 7.5825 | 8.6375 to 8.7138 | 10.623 | us | at most 20 | met | extracted core |
+| Output after enable and trim at 10 mA, typical corner | tt | 1.1977 | 1.1977 | 1.1977 | V | 1.182 to 1.218 | met | extracted core |
+| Output after enable and trim at 10 mA, every corner | tt, ss_cold, ff_hot | 1.1977 | 1.1977 | 1.1978 | V | 1.182 to 1.218 | met | extracted core |
+| Lowest output after trim, load 50 uA to 20 mA | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1964 | 1.1965 to 1.1996 | 1.201 | V | at least 1.182 | met | extracted core |
+| Highest output after trim, load 50 uA to 20 mA | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1971 | 1.1971 to 1.2006 | 1.2017 | V | at most 1.218 | met | extracted core |
+| Lowest output after trim, within 0.75 % | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1964 | 1.1965 to 1.1996 | 1.201 | V | at least 1.191 | met (stretch) | extracted core |
+| Highest output after trim, within 0.75 % | tt, ss_cold, ff_hot; 8 mismatch samples | 1.1971 | 1.1971 to 1.2006 | 1.2017 | V | at most 1.209 | met (stretch) | extracted core |
+| Input-referred offset after trim, absolute | tt, ss_cold, ff_hot; 16 mismatch samples | 0.029 | 0.029 to 0.6145 | 0.6145 | mV | at most 2 | met | extracted core |
+| Input-referred offset before trim (mid-scale code), absolute | tt, ss_cold, ff_hot; 16 mismatch samples | 0.2373 | 0.2373 to 11.418 | 11.418 | mV | none | measured (stretch) | extracted core |
+| Loop phase margin, load 50 uA to 20 mA, 0 to 100 pF | tt, ss_cold, ff_hot; load 50 uA, 1 mA, 20 mA; capacitance 0 pF, 100 pF | 47.426 | 50.474 to 84.197 | 89.129 | deg | at least 45 | met | extracted core |
+| Supply rejection at DC, 10 mA | tt, ss_cold, ff_hot; load 10 mA; capacitance 0 pF, 100 pF | 65.497 | 66.447 | 66.447 | dB | at least 50 | met | extracted core |
+| Supply rejection at 100 kHz, 10 mA | tt, ss_cold, ff_hot; load 10 mA; capacitance 0 pF, 100 pF | 37.527 | 43.616 to 43.617 | 46.944 | dB | at least 26 | met | extracted core |
+| Supply rejection at 1 MHz, 10 mA | tt, ss_cold, ff_hot; load 10 mA; capacitance 0 pF, 100 pF | 10.927 | 13.896 to 13.939 | 16.041 | dB | at least 20 | missed (stretch) | extracted core |
+| Undershoot, load 1 to 10 mA with 1 us edges into 100 pF | tt, ss_cold, ff_hot | 49.226 | 53.643 | 68.941 | mV | at most 80 | met | extracted core |
+| Enable to within 1 % of the final output, calibration included | tt, ss_cold, ff_hot; load 50 uA, 20 mA | 7.5922 | 8.5325 to 8.7338 | 10.623 | us | at most 20 | met | extracted core |
 | Self-biased reference: enable to its current within 5 % of final | tt, ss_cold, ff_hot | 0 | 0 to 0.71508 | 0.99903 | us | at most 3 | met | schematic |
-| Quiescent current with the clock stopped | tt | 120.03 | 120.03 | 120.03 | uA | at most 130 | met | extracted core |
-| Model's load-step undershoot against the transistors', at typical | tt | 8.18 | 8.18 | 8.18 | % | at most 20 | met | model |
-| Model: worst output deviation from 1.2 V over a long record of logic switching noise on the rail | tt | 38.152 | 38.152 | 38.152 | mV | at most 18 | missed | model |
+| Quiescent current with the clock stopped | tt | 122.34 | 122.34 | 122.34 | uA | at most 130 | met | extracted core |
+| Model's load-step undershoot against the transistors', at typical | tt | 7.23 | 7.23 | 7.23 | % | at most 20 | met | model |
+| Model: worst output deviation from 1.2 V over a long record of logic switching noise on the rail | tt | 38.15 | 38.15 | 38.15 | mV | at most 18 | missed | model |
 | Self-checking bench of the calibration logic around a model of the amplifier and comparator: failed checks | tt | 0 | 0 | 0 |  | at most 0 | met | RTL |
 | Reset test in Icarus: outputs that are unknown after reset | tt | 0 | 0 | 0 |  | at most 0 | met | RTL |
 | Stock OpenROAD flow on ihp-sg13g2: routing DRC, antenna and unrouted nets | tt | 0 | 0 | 0 |  | at most 0 | met | flow |
@@ -123,21 +123,22 @@ The project's own rows (signoff/zamreg.toml), from the same run.
 | Comparator on N1 - N1D = +-5 mV in both orders: strobe to a correct decision | ss_cold, ff_hot | 2.1329 |  | 6.2141 | ns | at most 100 | met | schematic |
 | Level shifter, input edge to output edge | tt, ss_cold, ff_hot | 4.1879 | 4.9348 | 6.6727 | ns | at most 20 | met | schematic |
 | Level shifter outputs held off by FORCE_OFF with the logic supply absent (1 = held) | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | at least 1 | met | schematic |
-| Rail current with the logic supply absent | tt, ss_cold, ff_hot | 0.0033451 | 0.0057524 | 0.14523 | uA | at most 1 | met | extracted core |
-| Highest output with the logic supply absent | tt, ss_cold, ff_hot | 0.021202 | 0.021202 | 0.033124 | V | at most 0.05 | met | extracted core |
-| Enable to within 1 % of the final output, calibration included, at 50 uA into no load capacitance | tt; load 50 uA; capacitance 0 pF | 7.9325 | 7.9325 | 7.9325 | us | at most 20 | met | extracted core |
-| Lowest output while the pass device is held off for calibration | tt, ss_cold, ff_hot; load 50 uA, 20 mA | -0.0031277 | -0.0030551 to -0.0029672 | -0.0024405 | V | at least -0.1 | met | extracted core |
-| Offset left after calibration against planted pair offsets inside the trim range | ss_cold, ff_hot; planted offset -15.5 mV, -8.1 mV, -0.3 mV, 0.4 mV, 7.9 mV, 15.2 mV | 0.0094 |  | 0.6071 | mV | at most 2 | met | extracted core |
+| Rail current with the logic supply absent | tt, ss_cold, ff_hot | 0.0036633 | 0.0059969 | 0.14297 | uA | at most 1 | met | extracted core |
+| Highest output with the logic supply absent | tt, ss_cold, ff_hot | 0.021175 | 0.021175 | 0.033545 | V | at most 0.05 | met | extracted core |
+| Enable to within 1 % of the final output, calibration included, at 50 uA into no load capacitance | tt; load 50 uA; capacitance 0 pF | 7.9175 | 7.9175 | 7.9175 | us | at most 20 | met | extracted core |
+| Lowest output while the pass device is held off for calibration | tt, ss_cold, ff_hot; load 50 uA, 20 mA | -0.0030963 | -0.0030327 to -0.0029411 | -0.0023995 | V | at least -0.1 | met | extracted core |
+| Offset left after calibration against planted pair offsets inside the trim range | ss_cold, ff_hot; planted offset -15.5 mV, -8.1 mV, -0.3 mV, 0.4 mV, 7.9 mV, 15.2 mV | 0.0202 |  | 0.6178 | mV | at most 2 | met | extracted core |
 | Codes between the found code and the nearest end, for planted offsets beyond the trim range | ss_cold, ff_hot; planted offset -25 mV, 25 mV | 0 |  | 0 |  | at most 0 | met | extracted core |
-| 10 uA step at 50 uA into 100 pF: overshoot after the first dip, share of the dip | tt, ss_cold, ff_hot | 0.42164 | 0.42164 | 3.5173 | % | at most 25 | met | extracted core |
-| Load from 20 mA to 50 uA and back with 100 ns and with 1 us edges: largest distance of VOUT from its settled value, from 10 us after each edge to the next edge, in per cent of it | tt, ss_cold, ff_hot; capacitance 0 pF, 100 pF | 0.017357 | 0.023871 | 0.023871 | % | at most 1 | met | extracted core |
-| Loop opened at the pass gate: least distance of its phase from -180 deg wherever its gain is above 1 | tt, ss_cold, ff_hot; load 50 uA, 1 mA, 20 mA; capacitance 0 pF, 100 pF | 12.712 | 13.965 to 69.566 | 89.032 | deg | at least 10 | met | extracted core |
-| Sharpness of the output impedance's peak from 100 kHz to 1 GHz: the peak over the reactance of VOUT's own capacitance there | tt, ss_cold, ff_hot; load 50 uA, 1 mA, 20 mA; capacitance 0 pF, 100 pF | 0.051274 | 0.06463 to 0.77509 | 0.92535 |  | at most 1.2 | met | extracted core |
-| Output after calibrating through rail ramps of 10 and 100 us, rail dips, and a rail held just above the analog-ready thresholds | tt, ss_cold, ff_hot; case 1, 2, 3, 4, 5, 6 | 1.1979 | 1.198 to 1.1985 | 1.2004 | V | 1.182 to 1.218 | met | extracted core |
-| Input-referred offset left after the same cases, 8 mV planted in the threshold case | tt, ss_cold, ff_hot; case 1, 2, 3, 4, 5, 6 | 0.1204 | 0.4951 to 0.6788 | 0.7015 | mV | at most 2 | met | extracted core |
-| Output after a 100 us rail ramp with enable high (case 7) and after enable raised 1 us past a 10 us ramp (case 8), 105 C, 1.5 V, the rail monitor planted 30 mV high | tt, ss_cold; case 7, 8; temperature 105 C; rail 1.5 V | 1.1977 | 1.1978 | 1.1978 | V | 1.182 to 1.218 | met | extracted core |
-| Lowest output from 1 us before to 10 us after a 100 mV, 0.5 us dip of the rail once regulating | tt, ss_cold, ff_hot; case 6 | 1.1493 | 1.1589 | 1.1651 | V | at least 1.182 | missed | extracted core |
-| Highest output from 1 us before to 10 us after a 100 mV, 0.5 us dip of the rail once regulating | tt, ss_cold, ff_hot; case 6 | 1.2333 | 1.2433 | 1.2546 | V | at most 1.218 | missed | extracted core |
+| 10 uA step at 50 uA into 100 pF: overshoot after the first dip, share of the dip | tt, ss_cold, ff_hot | 0.28369 | 0.28369 | 4.0008 | % | at most 25 | met | extracted core |
+| Load from 20 mA to 50 uA and back with 100 ns and with 1 us edges: largest distance of VOUT from its settled value, from 10 us after each edge to the next edge, in per cent of it | tt, ss_cold, ff_hot; capacitance 0 pF, 100 pF | 0.014606 | 0.014606 to 0.015024 | 0.021028 | % | at most 1 | met | extracted core |
+| Loop phase margin at both breaks, 50 uA with 5, 10 and 20 pF: the middle of the 0 to 100 pF range | tt, ss_cold, ff_hot; load 50 uA; capacitance 5 pF, 10 pF, 20 pF | 47.532 | 49.974 to 80.256 | 81.084 | deg | at least 45 | met | extracted core |
+| Loop opened at the pass gate: least distance of its phase from -180 deg wherever its gain is above 1 | tt, ss_cold, ff_hot; load 50 uA, 1 mA, 20 mA; capacitance 0 pF, 100 pF | 12.467 | 14.011 to 69.635 | 89.151 | deg | at least 10 | met | extracted core |
+| Sharpness of the output impedance's peak from 100 kHz to 1 GHz: the peak over the reactance of VOUT's own capacitance there | tt, ss_cold, ff_hot; load 50 uA, 1 mA, 20 mA; capacitance 0 pF, 100 pF | 0.053986 | 0.071646 to 0.77436 | 0.88819 |  | at most 1.2 | met | extracted core |
+| Output after calibrating through rail ramps of 10 and 100 us, rail dips, and a rail held just above the analog-ready thresholds | tt, ss_cold, ff_hot; case 1, 2, 3, 4, 5, 6 | 1.1979 | 1.1979 to 1.1985 | 1.2013 | V | 1.182 to 1.218 | met | extracted core |
+| Input-referred offset left after the same cases, 8 mV planted in the threshold case | tt, ss_cold, ff_hot; case 1, 2, 3, 4, 5, 6 | 0.1099 | 0.5041 to 0.6878 | 0.7119 | mV | at most 2 | met | extracted core |
+| Output after a 100 us rail ramp with enable high (case 7) and after enable raised 1 us past a 10 us ramp (case 8), 105 C, 1.5 V, the rail monitor planted 30 mV high | tt, ss_cold; case 7, 8; temperature 105 C; rail 1.5 V | 1.1976 | 1.1978 | 1.1978 | V | 1.182 to 1.218 | met | extracted core |
+| Lowest output from 1 us before to 10 us after a 100 mV, 0.5 us dip of the rail once regulating | tt, ss_cold, ff_hot; case 6 | 1.1496 | 1.159 | 1.1651 | V | at least 1.182 | missed | extracted core |
+| Highest output from 1 us before to 10 us after a 100 mV, 0.5 us dip of the rail once regulating | tt, ss_cold, ff_hot; case 6 | 1.2287 | 1.2333 | 1.2437 | V | at most 1.218 | missed | extracted core |
 | Trim code after the 100 mV, 0.5 us dip against the code before it (0 = kept) | tt, ss_cold, ff_hot; case 6 | 0 | 0 | 0 |  | at most 0 | met | extracted core |
 | Rail threshold of the analog-ready flag, rising | tt, ss_cold, ff_hot | 1.4416 | 1.4461 | 1.4484 | V | 1.3 to 1.47 | met | schematic |
 | Rail threshold of the analog-ready flag, falling | tt, ss_cold, ff_hot | 1.399 | 1.401 | 1.401 | V | 1.3 to 1.47 | met | schematic |
@@ -149,8 +150,8 @@ The project's own rows (signoff/zamreg.toml), from the same run.
 | Phase margin of the bias's flipped follower (VSG/R current), double injection at its sense gate | tt, ss_cold, ff_hot | 58.355 | 63.22 | 72.69 | deg | at least 45 | met | schematic |
 | Overshoot of the follower's current after a 20 nA step into its node | tt, ss_cold, ff_hot | 3.0584 | 9.1534 | 13.735 | % | at most 25 | met | schematic |
 | How far the constant-gm core's loop gain stays below unity at any frequency, double injection at its K-side gates | tt, ss_cold, ff_hot | 8.9436 | 9.1361 | 9.2108 | dB | at least 6 | met | schematic |
-| Model: output at 1 mA with the code held at mid-scale, fitted at typical | tt | 1.198 | 1.198 | 1.198 | V | 1.182 to 1.218 | met | model |
-| Transistors through the 20 us of the rail record (tests/cases/line_record.txt) that hold the model's worst point, 10 mA into 100 pF: largest distance of VOUT from its value before the window; the model's figure for the same window is printed beside it | tt | 31.775 | 31.775 | 31.775 | mV | at most 18 | missed | extracted core |
+| Model: output at 1 mA with the code held at mid-scale, fitted at typical | tt | 1.1979 | 1.1979 | 1.1979 | V | 1.182 to 1.218 | met | model |
+| Transistors through the 20 us of the rail record (tests/cases/line_record.txt) that hold the model's worst point, 10 mA into 100 pF: largest distance of VOUT from its value before the window; the model's figure for the same window is printed beside it | tt | 31.805 | 31.805 | 31.805 | mV | at most 18 | missed | extracted core |
 
 ## Start-up and calibration
 
@@ -174,20 +175,20 @@ from the waveforms at half of VDDL, and the code is the one held at the end of t
 
 | Corner, load | Enable to AOK (us) | AOK to READY (us) | Enable to READY (us) | Enable to within 1 % (us) | Code |
 |---|---|---|---|---|---|
-| ff_hot, 20 mA | 0.47 | 6.48 | 6.95 | 7.58 | 16 |
-| ff_hot, 50 uA | 0.47 | 6.48 | 6.95 | 8.19 | 16 |
+| ff_hot, 20 mA | 0.47 | 6.48 | 6.95 | 7.59 | 16 |
+| ff_hot, 50 uA | 0.47 | 6.48 | 6.95 | 8.06 | 16 |
 | ss_cold, 20 mA | 1.28 | 6.42 | 7.70 | 10.62 | 16 |
-| ss_cold, 50 uA | 1.28 | 6.42 | 7.70 | 9.62 | 16 |
-| tt, 50 uA | 0.76 | 6.44 | 7.20 | 7.93 | 16 |
-| tt, 20 mA | 0.76 | 6.44 | 7.20 | 8.71 | 16 |
-| tt, 50 uA | 0.76 | 6.44 | 7.20 | 8.64 | 16 |
+| ss_cold, 50 uA | 1.28 | 6.42 | 7.70 | 9.51 | 16 |
+| tt, 50 uA | 0.76 | 6.44 | 7.20 | 7.92 | 16 |
+| tt, 20 mA | 0.76 | 6.44 | 7.20 | 8.73 | 16 |
+| tt, 50 uA | 0.76 | 6.44 | 7.20 | 8.53 | 16 |
 
 ![Start-up with calibration](datasheet_startup.png)
 
 Start-up with calibration at each corner and load, extracted core, 100 pF. The lower panels show the logic's
-signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at commit 5cc2a2b, the HEAD of
+signals and the trim code at tt, 20 mA. From `signoff run signoff/zamreg.toml` at commit ea1ad24, the HEAD of
 the checkout that ran it, whose files match all 45 tracked inputs that report.json records by hash, 2026-12-27
-04:15 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+11:23 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Trim
 
@@ -201,8 +202,8 @@ trim_rails_beyond_range).
 
 Code found by the calibration against an offset planted at the pair's reference-side gate (trim_edges),
 extracted core, 1 mA, 100 pF. The dashed line is 1 mV a step about mid-scale. From `signoff run
-signoff/zamreg.toml` at commit 5cc2a2b, the HEAD of the checkout that ran it, whose files match all 45 tracked
-inputs that report.json records by hash, 2026-12-27 04:15 UTC, run folder build/signoff/zamreg of the checkout
+signoff/zamreg.toml` at commit ea1ad24, the HEAD of the checkout that ran it, whose files match all 45 tracked
+inputs that report.json records by hash, 2026-12-27 11:23 UTC, run folder build/signoff/zamreg of the checkout
 /work/cirun/main.
 
 ## Supply rejection
@@ -210,9 +211,9 @@ inputs that report.json records by hash, 2026-12-27 04:15 UTC, run folder build/
 ![Supply rejection](datasheet_psr.png)
 
 Rejection from VIN to VOUT at 10 mA, each corner, 0 and 100 pF, extracted core. The markers are the limits at
-DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at commit 5cc2a2b, the HEAD of
+DC, at 100 kHz and, stretch, at 1 MHz. From `signoff run signoff/zamreg.toml` at commit ea1ad24, the HEAD of
 the checkout that ran it, whose files match all 45 tracked inputs that report.json records by hash, 2026-12-27
-04:15 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+11:23 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 ## Loop gain
 
@@ -224,96 +225,97 @@ distance of the pass-gate phase from -180 deg wherever its gain is above 1.
 
 | Point | FB crossover | FB margin (deg) | PG crossover | PG margin (deg) | PG floor (deg) |
 |---|---|---|---|---|---|
-| tt, 1 mA, 100 pF | 770.27 kHz | 81.013 | 8.1338 MHz | 55.879 | 30.728 |
-| ss_cold, 1 mA, 100 pF | 632.96 kHz | 81.419 | 6.7693 MHz | 61.652 | 34.247 |
-| ff_hot, 50 uA, 100 pF | 880.24 kHz | 60.722 | 2.044 MHz | 46.832 | 14.346 |
-| tt, 20 mA, 0 pF | 745.53 kHz | 82.015 | 10.117 MHz | 83.4 | 69.566 |
+| tt, 1 mA, 100 pF | 769.66 kHz | 80.905 | 8.0358 MHz | 57.644 | 30.787 |
+| ff_hot, 50 uA, 10 pF | 916.94 kHz | 77.662 | 6.9013 MHz | 47.532 | 13.32 |
+| ff_hot, 50 uA, 100 pF | 874.83 kHz | 60.246 | 1.9971 MHz | 47.426 | 14.413 |
+| tt, 20 mA, 0 pF | 744.99 kHz | 81.97 | 10.073 MHz | 84.197 | 69.635 |
 
 ![Loop gain](datasheet_loop.png)
 
-Loop gain magnitude and phase at both breaks, extracted core, at four of the eighteen loop points: the
-typical, the least margin (ss_cold, 1 mA, 100 pF), the lightest load at ff_hot, and the heaviest load without
-capacitance. The dots mark the crossings in the table. From `signoff run signoff/zamreg.toml` at commit
-5cc2a2b, the HEAD of the checkout that ran it, whose files match all 45 tracked inputs that report.json
-records by hash, 2026-12-27 04:15 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+Loop gain magnitude and phase at both breaks, extracted core, at four of the twenty-seven loop points: the
+typical, the lightest load at ff_hot with 10 pF (the middle of the capacitance range) and with 100 pF, and the
+heaviest load without capacitance. The dots mark the crossings in the table. From `signoff run
+signoff/zamreg.toml` at commit ea1ad24, the HEAD of the checkout that ran it, whose files match all 45 tracked
+inputs that report.json records by hash, 2026-12-27 11:23 UTC, run folder build/signoff/zamreg of the checkout
+/work/cirun/main.
 
 ## Load step and the Verilog-A model
 
 ![Load step](datasheet_lstep.png)
 
 Load step from 1 to 10 mA with 1 us edges into 100 pF at tt: transistors (extracted core) and the fitted
-Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at commit 5cc2a2b, the HEAD of
+Verilog-A model, from lstep_compare.csv. From `signoff run signoff/zamreg.toml` at commit ea1ad24, the HEAD of
 the checkout that ran it, whose files match all 45 tracked inputs that report.json records by hash, 2026-12-27
-04:15 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
+11:23 UTC, run folder build/signoff/zamreg of the checkout /work/cirun/main.
 
 Fitted parameters (fit.json):
 
 | Parameter | Value |
 |---|---|
-| c1 | 2.2189e-13 |
+| c1 | 2.1093e-13 |
 | cdb | 1.0626e-12 |
-| cfb | 6.5025e-13 |
-| cg4 | 6.172e-13 |
+| cfb | 6.5363e-13 |
+| cg4 | 6.192e-13 |
 | cgd | 6.0797e-12 |
 | cgs | 4.2073e-12 |
-| cm1 | 4.0636e-12 |
+| cm1 | 4.0689e-12 |
 | cm2 | 4.0643e-12 |
 | cout | 3.1719e-13 |
-| cpg | 1.1848e-12 |
+| cpg | 1.1424e-12 |
 | cpv | 0 |
 | g4hi | 0.23478 |
 | g4lo | 0.14631 |
-| gm1 | 5.9817e-05 |
-| gpg | 8.6243e-06 |
-| grail | 0.0002203 |
-| gvin | -1.4856e-06 |
-| i3off | 1.3212e-05 |
+| gm1 | 5.9815e-05 |
+| gpg | 6.6732e-06 |
+| grail | 0.00021808 |
+| gvin | -1.3537e-06 |
+| i3off | 1.7996e-05 |
 | i4dc | 3.6226e-05 |
 | i4hi | 4.3956e-05 |
 | i4lo | 1.9936e-05 |
-| ip2 | 0.00024099 |
-| ipl | 3.2071e-05 |
-| is2 | 3.6462e-06 |
+| ip2 | 0.00024398 |
+| ipl | 3.7225e-05 |
+| is2 | 2.6521e-06 |
 | is4 | 1.0532e-05 |
-| isink | 6.6264e-06 |
+| isink | 7.1088e-07 |
 | ispass | 0.00060001 |
-| itail | 1.2624e-05 |
+| itail | 1.2623e-05 |
 | lam | 0.20547 |
-| lamn | 0.62667 |
-| n10 | 0.69807 |
+| lamn | 0.58928 |
+| n10 | 0.69742 |
 | n1max | 1.134 |
 | n1min | 0.028 |
-| nk | 771.49 |
+| nk | 771.16 |
 | np | 1.6763 |
 | pg0 | 1.0029 |
-| qhi | 4.2768e-13 |
-| qlo | 2.3677e-12 |
-| r1 | 1.1965e+06 |
+| qhi | 4.2852e-13 |
+| qlo | 2.3202e-12 |
+| r1 | 1.1963e+06 |
 | rbot | 39938 |
-| rcm1 | 1292.2 |
-| rtop | 79877 |
-| tau1 | 3.36e-09 |
-| tau2 | 1.5781e-09 |
+| rcm1 | 1290.9 |
+| rtop | 79876 |
+| tau1 | 3.4153e-09 |
+| tau2 | 1.0958e-09 |
 | taua | 6.0256e-08 |
 | taub | 5.7544e-08 |
-| tauhi | 4.6471e-09 |
-| th2 | 3.9898e-18 |
-| uhi | 0.027278 |
-| ulo | 0.097125 |
+| tauhi | 4.634e-09 |
+| th2 | 9.8023e-14 |
+| uhi | 0.027429 |
+| ulo | 0.10171 |
 | vin0 | 1.65 |
-| vkn | 0.10313 |
-| vos | -0.00067805 |
-| vs2 | 0.066092 |
+| vkn | 0.12357 |
+| vos | -0.00068708 |
+| vs2 | 0.058151 |
 | vs4 | 0.075884 |
 | vsp | 0.074242 |
-| vt2 | 0.59421 |
+| vt2 | 0.57894 |
 | vt4 | 0.61317 |
 | vtp | 0.58152 |
 | w4hi | 2.0442e-07 |
-| w4lo | 1.0346e-06 |
+| w4lo | 1.0345e-06 |
 | wpl | 0.01 |
 
-Line transient on the model: the output moves at most 38.152 mV from 1.2 V over a record of 1 ms of logic
+Line transient on the model: the output moves at most 38.15 mV from 1.2 V over a record of 1 ms of logic
 switching noise on the rail.
 
 ## Layout
@@ -328,9 +330,9 @@ switch, Cm2), from the GDS that `make layout` writes (`make layout-plot`).
 Rows that the run did not meet or could not run, with the reasons on the pending list, and the run's notes on
 its own figures:
 
-- model_line_noise: missed: 37.4 mV at tt against 18 mV (the fitted Verilog-A model through 1 ms of
+- model_line_noise: missed: 38.2 mV at tt against 18 mV (the fitted Verilog-A model through 1 ms of
   tests/cases/line_record.txt, core extracted in its block simulations); the worst point, at 342.9 us, is in
-  the rail's ring at a clock edge during a 1 us fall of the rail. The transistors on the same 20 us give 31.7
+  the rail's ring at a clock edge during a 1 us fall of the rail. The transistors on the same 20 us give 31.8
   mV (row line_window_transistors): the miss is the circuit's, the rail's fast rings reach VOUT as psr_1m
   shows. Three attempts on the earlier model (doc/design-notes.md, the model); the damping stage's push and
   return limits did not change it
@@ -341,12 +343,12 @@ its own figures:
   (doc/design-notes.md, rejection above 1 MHz)
 - rail_dip_output_high: missed: the same dip's rising edge takes VOUT to 1.2548 V at ss_cold (limit 1.218);
   same cause and attempts
-- line_window_transistors: missed: 31.7 mV at tt against 18 mV (transistors, core extracted, 20 us of
+- line_window_transistors: missed: 31.8 mV at tt against 18 mV (transistors, core extracted, 20 us of
   tests/cases/line_record.txt from 333.6 us, 10 mA into 100 pF); the same cause as model_line_noise: the
   rail's edges above the loop's unity-gain frequency reach VOUT. Three attempts on the rejection at 1 MHz (a
   capacitor from PG to VIN, a pass device of lower output conductance, a smaller Cp) moved it by 0.1 to 2.8 dB
   against the 9 dB needed (doc/design-notes.md, rejection above 1 MHz)
-- psr_1m (stretch, gates nothing): missed, 10.87 to 16.075 dB against at least 20
+- psr_1m (stretch, gates nothing): missed, 10.927 to 16.041 dB against at least 20
 - bench loop: an operating point converged only by ngspice's transient fallback, so a node may float or be
   unsettled
 - bench psr: an operating point converged only by ngspice's transient fallback, so a node may float or be

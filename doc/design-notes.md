@@ -368,7 +368,29 @@ Attempts, core extracted (the first and the last built and redrawn, the others o
    break 47.0 to 47.7 deg at the four lowest points of 1.
 
 Built: MN4S 104 fingers (drawn in its row of 128, 12 more dummy fingers at each end) and MP7 2.5 times MP6
-(25u/2u in five fingers of MP6's 5 um), runs below.
+(25u/2u in five fingers of MP6's 5 um). MNX now carries 2.3 to 6.5 uA at rest (tt, ss_cold, ff_hot and
+ff_cold_1v8, 50 uA and 20 mA). `signoff sim` runs, core extracted, before the sign-off run:
+- loop, both breaks, the nine points of the rows: tt 49.97 deg or more, ss_cold 52.12, ff_hot 47.43
+  (50 uA, 100 pF); the crossings ff_cold_1v8 46.90 (50 uA, 20 pF), ff_hot_1v5 47.12, ff_hot_wcs 49.46,
+  ss_cold_bcs 49.23; and, from a scratch configuration of more crossings, tt at -40 C and 1.8 V 48.52, tt at
+  105 C and 1.5 V 49.34, ss (wcs) at 105 C and 1.5 V 51.15 and at 1.8 V 50.01, ff with wcs passives at
+  -40 C and 1.8 V 49.05;
+- loop over 35 points (50 uA, 0.2, 1, 5 and 20 mA with 0, 2, 5, 10, 20, 50 and 100 pF): ff_cold_1v8 46.90
+  deg or more, ff_hot 47.43; the pass-gate floor 12.47 deg at ff_hot (12.71 before);
+- lstep: 68.9 mV at ss_cold, 53.6 at tt, 49.2 at ff_hot; iq 122.3 uA at tt.
+Not run to the end: tt at -40 C and 1.5 V and at 105 C and 1.8 V, stopped for time. At ss, -40 C, 1.8 V
+(ss_cold_1v8) the operating point still fails as listed. At ff, -40 C, 1.5 V with bcs passives signoff's
+transient fallback failed at 6 of the 9 points (it met 49.88 deg at 50 uA, 20 pF and 56.63 deg at 1 mA,
+100 pF); with the fallback's step at 20 ns in place of 50 ns scratch copies of the 20 mA, 0 pF and the 50 uA, 10 pF
+points found theirs (80.76 and 51.42 deg), and of the 50 uA, 20 pF point gave signoff's own 49.88 deg.
+
+The sign-off run at ea1ad24 (`.ci/run` on a clean clone, with make crossings beside it): phase_margin 47.43 deg
+(ff_hot, 50 uA, 100 pF), phase_margin_mid_cap 47.53 deg (ff_hot, 50 uA, 10 pF), pass_gate_floor 12.47 deg,
+load_step 68.9 mV (ss_cold), quiescent 122.3 uA, the output after trim 1.1964 to 1.2017 V over 24 samples;
+every row met before is met, and the four listed rows are missed as before. The offset before trim, a
+printed row, now spans 0.24 to 11.42 mV over its 16 samples (0.02 to 6.62 mV before), most likely because the sink's
+24 fewer devices re-draw the mismatch samples of the devices after them, as the rail monitor's did (not
+checked device by device).
 
 ## Rejection above 1 MHz
 
