@@ -18,8 +18,8 @@ XMP4 PG D3 VIN VIN sg13_hv_pmos w=10u l=0.5u ng=2
 * 50 uA, 0 pF where 3 times left 47 (with an earlier drive of PG). MNX's rest current, the difference of
 * MP7's and MN3B's, sets the pole at X (about 50 fF): at 0.2 uA, with the replica sink taking more than M4
 * gave and the push feeding the excess, that pole took the pass-gate margin at ff, -40 C, 1.8 V down to
-* 38 deg. MP7 at 2 times MP6, once the sink matched M4, let the 1 to 10 mA step dip 97 mV at ss_cold; 2.5
-* times brings the second stage's gain, and the dip, back to where they were (doc/design-notes.md). A
+* 38 deg. MP7 at 2 times MP6, once the sink matched M4, let the 1 to 10 mA step dip 97 mV at ss_cold; at 2.5
+* times it dips 68.9 mV (67.7 mV with the old sink and MP7; doc/design-notes.md). A
 * slew boost that switched a pull-down on once N1 had fallen out of its range rang at 20 MHz as a relay
 * in the loop; with M4's push bounded in the damping stage it is not needed.
 XMP6 IB_SS IB_SS VIN VIN sg13_hv_pmos w=10u l=2u ng=2
