@@ -383,11 +383,10 @@ nmisc = Group("nmisc", "nmosHV", "VSS",
 # by U's trunk up to its line, MUM's U goes there along the MN4S row.
 assert MUS[2] == 2 and MLS_STRINGS % 2 == 0 and MKD[2] == MKS[2]
 p_dummy = (M4[0] / M4[2], M4[1], 1) + ("VIN",) * 3
-# MN4S's row is drawn 128 fingers wide, M4's width, with 13 dummy fingers at each end (its own 104 and
-# one dummy a side before), so that the two rows' trunks and Cm2 keep their places
-MN4S_ROW = 128
-n_dummy = (MN4S[0] / MN4S[2] * (1 + (MN4S_ROW - MN4S[2]) // 2), MN4S[1],
-           1 + (MN4S_ROW - MN4S[2]) // 2) + ("VSS",) * 3
+# MN4S's row is drawn as wide as M4's 128 fingers: a dummy finger at each end, and the fingers MN4S
+# lacks of M4's count as more dummies, half a side, so that the two rows' trunks and Cm2 keep their places
+n_dummy_fingers = 1 + (M4[2] - MN4S[2]) // 2
+n_dummy = (MN4S[0] / MN4S[2] * n_dummy_fingers, MN4S[1], n_dummy_fingers) + ("VSS",) * 3
 m4_chain = strings(MKD, 1, "G4", "VIN") + strings(MLS, MLS_STRINGS // 2, "VIN", "S")[1:] + ["T"]
 mks_chain = strings(MKS, 1, "G4", "VSS")
 m4_left, m4_right = chain(MKD, "G4", m4_chain), chain(MKD, "G4", m4_chain[::-1])
